@@ -1,0 +1,77 @@
+Layout of cim4t2t
+=================
+
+The layout is drawn in gdstk by elmsize/layout/cim4t2t.py from the same sizes
+file as the schematic, with the kit's layer numbers and ordinary logic rules.
+Every gate is vertical. The cell has three bands: a p-type band at the bottom
+with the NMOS devices, an NWell band with the PMOS devices, and a p-type band
+at the top that holds only the substrate tie. Rows are stacked by translation,
+so the top band of one row and the bottom band of the next form one p region.
+
+Ties and supplies
+-----------------
+
+Substrate ties run along the bottom and top edges, centred on the edge, under
+a Metal1 VSS rail, so that each is shared with the row below or above. NWell
+ties sit on the left and right edges, centred on the edge, and are shared with
+the neighbouring columns. The NWell extends 0.39 um beyond the side edges to
+enclose them. VDD joins the NWell ties on Metal2. Vertical Metal3 straps join
+VSS (both rails) and VDD from row to row.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Left to right
+   * - NWell
+     - MPM (PL, gate QB, IN); MP1 as two fingers (BL, WL, Q, WL, BL); MP2 as two fingers (BLB, WL, QB, WL, BLB)
+   * - bottom p band
+     - MNM and MN1 on one diffusion (PL, gate QB, VSS, gate QB, Q); MN2 (QB, gate Q, VSS)
+
+NMOS devices narrower than a contact are drawn with contact tabs (dog-bone),
+each tab 0.07 um from the gate. MPM and MNM share one vertical gate line. A
+polysilicon run above the NMOS diffusions joins that line and MN1's gate to a
+contact over MN2's drain, which closes the QB side of the latch without a
+Metal1 crossing. MN2's gate is contacted below its diffusion and joined to Q on
+Metal1 under the strips.
+
+Signals
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer and direction
+   * - WL
+     - Metal1, horizontal, above the access devices
+   * - IN
+     - Metal2, horizontal
+   * - VDD
+     - Metal2, horizontal, and a vertical Metal3 strap
+   * - VSS
+     - Metal1 rails on the bottom and top edges, and a vertical Metal3 strap
+   * - BL, BLB
+     - Metal3, vertical, over the middle of MP1 and MP2
+   * - product bus
+     - Metal4 (even positions) and Metal5 (odd positions), vertical
+
+Product bus
+-----------
+
+Each column carries eight product tracks at a pitch of one eighth of the cell
+width (0.575 um for the first sizing). The cell's own PL is brought up to
+position 0 near the bottom edge. A track that enters the top edge at position
+j jogs to position j + 1 and changes layer through Via4 at a height of its own,
+so the jogs form a staircase of 0.46 um steps. Top position 7 does not exist,
+and at the bottom of the lowest row position k carries the product of row k.
+Because the bus rotates, rows are never mirrored about a row edge. Columns are
+not mirrored either, because a mirrored column would put position 7 of two
+columns side by side on Metal5.
+
+The first sizing draws to a pitch of 4.60 x 3.77 um (17.34 um2). The bounding
+box of the lone cell, with the well and rail overhang, is 22.92 um2, and that
+is the figure that signoff reports for the area row.

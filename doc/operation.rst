@@ -1,0 +1,75 @@
+Operating conditions of cim4t2t
+===============================
+
+The storage part of cim4t2t has no load devices. Two cross-coupled NMOS
+drivers hold the low node, and the subthreshold current of the PMOS access
+devices, with WL at VDD and both bitlines at VDD, holds the high node. WL is
+active low. The multiplier reads QB, so PL = IN·W with W = not QB.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - WL
+     - BL, BLB
+     - IN
+     - PRST
+   * - Hold
+     - VDD
+     - VDD
+     - 0
+     - 1
+   * - Write
+     - 0 V
+     - one of each pair driven to 0 V, in every column of the row
+     - 0
+     - 1
+   * - Read
+     - VWLR = VDD - read offset
+     - precharged to VDD, then floating
+     - 0
+     - 1
+   * - CIM evaluate
+     - VDD
+     - VDD
+     - vector
+     - 0
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+     - Checked by
+   * - Read offset VDD - VWLR
+     - sized, in sizes/cim4t2t.toml (operation.read_offset_v, now 0.50 V)
+     - read rows
+   * - Read sense time, from WL at VWLR
+     - 5 ns
+     - read_split and read_split_mc (at least 50 mV of the right sign)
+   * - Longest time a bitline may be held at 0 V
+     - 1 us
+     - bitline_low
+   * - Columns driven in a write
+     - all eight of the row
+     - the Verilog model sets the bits of undriven columns to X
+   * - Order at the end of a write
+     - WL back at VDD before any driven bitline returns to VDD
+     - the Verilog model sets the written bits to X otherwise
+
+A write must drive every column of its row, because a full-swing word line
+on a column whose bitlines are held at VDD pulls both storage nodes to the
+same level and the cell loses its data. For the same reason a driven bitline
+must stay at 0 V until WL is off. A bitline held low takes the feed away from
+the high nodes of the unselected cells of its column, so the time it may stay
+low is bounded. The recovery time with the bitline back at VDD is measured by
+the bitline_low bench, which is not built yet.
+
+The plain-schematic probes behind these values are reported in
+doc/probes/results.rst, and their figures are not sign-off results.

@@ -1,0 +1,72 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import drc, kit, netlist, sizes
+from .layout import build as layout_build
+from .layout.cim4t2t import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = {"4t2t": "cim4t2t"}
+
+
+def _variant(name):
+    if name not in CELLS:
+        raise SystemExit(f"elmsize: variant {name!r} is not built yet; variants: {', '.join(sorted(CELLS))}")
+    return name
+
+
+def _load(args):
+    variant = _variant(args.variant)
+    path = Path(args.sizes) if args.sizes else ROOT / "sizes" / f"{CELLS[variant]}.toml"
+    loaded = sizes.load(path)
+    if loaded.variant != variant:
+        raise sizes.SizesError(f"{path}: variant = {loaded.variant!r}, but {variant!r} was asked for")
+    return loaded, kit.load(loaded.kit).check_installed()
+
+
+def command_build(args):
+    loaded, chosen_kit = _load(args)
+    out = Path(args.out)
+    cell = CELLS[loaded.variant]
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    (out / "cells" / f"{cell}.spice").write_text(netlist.render_cell(loaded, f"{cell}.spice.j2"))
+    layout_plan = layout_build.write(loaded, chosen_kit, cell, out / "gds")
+    print(f"{cell}: {layout_plan.width:.3f} x {layout_plan.height:.3f} um pitch, "
+          f"{layout_plan.width * layout_plan.height:.3f} um2, bus pitch {layout_plan.pitch:.3f} um")
+    return 0
+
+
+def command_tile_drc(args):
+    loaded, chosen_kit = _load(args)
+    cell = CELLS[loaded.variant]
+    gds = Path(args.out) / "gds" / f"{cell}_tile3x3.gds"
+    result = drc.run(gds, f"{cell}_tile3x3", Path(args.out) / "drc" / f"{cell}_tile3x3", chosen_kit)
+    print(result.summary())
+    for marker in result.markers[:20]:
+        print(f"  {marker.rule}: {marker.where}")
+    return 0 if result.clean else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="elmsize")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, text in (
+        ("build", command_build, "render the schematic and draw the layout and its 3x3 tile"),
+        ("tile-drc", command_tile_drc, "run the kit's DRC deck on the 3x3 tile"),
+    ):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("--variant", default="4t2t")
+        sub.add_argument("--sizes", help="sizes file (default sizes/cimVARIANT.toml)")
+        sub.add_argument("--out", default=str(ROOT / "build"))
+        sub.set_defaults(function=function)
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args)
+    except (sizes.SizesError, kit.KitError, drc.DrcError, LayoutError) as error:
+        print(f"elmsize: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

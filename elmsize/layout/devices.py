@@ -1,0 +1,110 @@
+from dataclasses import dataclass
+
+from .draw import count_fit, spread
+
+CONTACT = 0.16
+CONTACT_SPACE = 0.18
+CONTACT_PITCH = CONTACT + CONTACT_SPACE
+ACTIV_ENCLOSURE = 0.07
+CONTACT_TO_GATE = 0.11
+TAB_TO_GATE = 0.07
+TAB = 0.30
+ENDCAP = 0.18
+M1_ENDCAP = 0.05
+
+
+@dataclass
+class Column:
+    net: str
+    x: float
+    contacts: list
+    y0: float
+    y1: float
+
+
+@dataclass
+class Gate:
+    net: str
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+    @property
+    def x(self):
+        return (self.x0 + self.x1) / 2
+
+
+@dataclass
+class Strip:
+    columns: list
+    gates: list
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+    def column(self, net, index=0):
+        return [c for c in self.columns if c.net == net][index]
+
+    def gate(self, net, index=0):
+        return [g for g in self.gates if g.net == net][index]
+
+
+def column_lengths(width, extra=()):
+    dogbone = width < TAB - 1e-9
+    gap = ACTIV_ENCLOSURE + TAB_TO_GATE if dogbone else CONTACT_TO_GATE
+    return dogbone, ACTIV_ENCLOSURE + CONTACT + gap, gap + CONTACT + gap
+
+
+def strip_length(sequence, width, length, extra=None):
+    dogbone, end, mid = column_lengths(width)
+    extra = extra or {}
+    columns = sequence[0::2]
+    total = 0.0
+    for index, _ in enumerate(columns):
+        total += end if index in (0, len(columns) - 1) else mid
+        total += extra.get(index, 0.0)
+    return total + length * (len(sequence) // 2)
+
+
+def strip(drawing, sequence, x0, centre, width, length, extra=None):
+    """Horizontal diffusion with vertical gates; sequence alternates diffusion and gate nets."""
+    if len(sequence) % 2 == 0 or len(sequence) < 3:
+        raise ValueError(f"strip sequence {sequence} must alternate diffusion, gate, diffusion")
+    dogbone, end, mid = column_lengths(width)
+    extra = extra or {}
+    tab = max(width, TAB)
+    columns, gates = [], []
+    x = x0
+    nets = sequence[0::2]
+    for index, net in enumerate(nets):
+        first, last = index == 0, index == len(nets) - 1
+        size = (end if first or last else mid) + extra.get(index, 0.0)
+        left, right = x, x + size
+        if first:
+            cx = left + ACTIV_ENCLOSURE + CONTACT / 2
+        elif last:
+            cx = right - ACTIV_ENCLOSURE - CONTACT / 2
+        else:
+            cx = (left + right) / 2
+        count = max(1, count_fit(tab, CONTACT, CONTACT_SPACE, ACTIV_ENCLOSURE))
+        ys = spread(centre, count, CONTACT_PITCH)
+        for y in ys:
+            drawing.centred("Cont", cx, y, CONTACT, CONTACT)
+        tab_left = left if first else left + TAB_TO_GATE
+        tab_right = right if last else right - TAB_TO_GATE
+        if dogbone:
+            drawing.rect("Activ", tab_left, centre - tab / 2, tab_right, centre + tab / 2)
+        m1_y0 = ys[0] - CONTACT / 2 - M1_ENDCAP
+        m1_y1 = ys[-1] + CONTACT / 2 + M1_ENDCAP
+        drawing.rect("Metal1", cx - CONTACT / 2, m1_y0, cx + CONTACT / 2, m1_y1)
+        columns.append(Column(net, cx, ys, m1_y0, m1_y1))
+        x = right
+        if not last:
+            gate_net = sequence[2 * index + 1]
+            drawing.rect("GatPoly", x, centre - width / 2 - ENDCAP, x + length, centre + width / 2 + ENDCAP)
+            gates.append(Gate(gate_net, x, x + length, centre - width / 2, centre + width / 2))
+            x += length
+    drawing.rect("Activ", x0, centre - width / 2, x, centre + width / 2)
+    return Strip(columns, gates, x0, x, centre - tab / 2, centre + tab / 2)
