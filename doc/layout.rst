@@ -29,14 +29,24 @@ Devices
    * - NWell
      - MPM (PL, gate QB, IN); MP1 as two fingers (BL, WL, Q, WL, BL); MP2 as two fingers (BLB, WL, QB, WL, BLB)
    * - bottom p band
-     - MNM and MN1 on one diffusion (PL, gate QB, VSS, gate QB, Q); MN2 (QB, gate Q, VSS)
+     - MNM (PL, gate QB, VSS); MN1 (VSS, gate QB, Q); MN2 (QB, gate Q, VSS)
 
 NMOS devices narrower than a contact are drawn with contact tabs (dog-bone),
-each tab 0.07 um from the gate. MPM and MNM share one vertical gate line. A
-polysilicon run above the NMOS diffusions joins that line and MN1's gate to a
-contact over MN2's drain, which closes the QB side of the latch without a
-Metal1 crossing. MN2's gate is contacted below its diffusion and joined to Q on
-Metal1 under the strips.
+each tab 0.07 um from the gate. MPM and MNM share one vertical gate line, aligned
+on its left edge when their lengths differ. A polysilicon run above the NMOS
+diffusions joins that line and MN1's gate to a contact over MN2's drain, which
+closes the QB side of the latch without a Metal1 crossing. MN2's gate is
+contacted below its diffusion and joined to Q on Metal1 under the strips. MNM
+and MN1 must fit between MPM's gate and the end of MP1, and the generator
+refuses longer devices with the length that was free.
+
+The PMOS row is at least 1.46 um high, so that the staircase of the product
+bus and the three Metal2 tracks (IN, VDD and the bitline straps) fit when the
+access devices are narrow. Wider access devices make the row, and the cell,
+taller. The generator was run on the committed sizing and on five sizings of
+tests/cases/sweep (access devices from 0.5 to 5.0 um, drivers up to 0.5/0.2 um,
+unequal lengths), and the kit's DRC deck found no violation in the 3x3 tile
+of any of them.
 
 Signals
 -------

@@ -1,5 +1,5 @@
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -14,10 +14,6 @@ class Layer:
     datatype: int = 0
 
     @property
-    def pin(self):
-        return (self.number, 2)
-
-    @property
     def text(self):
         return (self.number, 25)
 
@@ -27,25 +23,16 @@ class Kit:
     name: str
     root: Path
     layers: dict
-    rules: dict
     devices: dict
     corner_library: str
     processes: tuple
     restorer_cell: str
-    grid: float = 0.005
-    notes: dict = field(default_factory=dict)
 
     def layer(self, name):
         try:
             return self.layers[name]
         except KeyError:
             raise KitError(f"kit {self.name} has no layer {name!r}; it has {', '.join(sorted(self.layers))}") from None
-
-    def rule(self, name):
-        try:
-            return self.rules[name]
-        except KeyError:
-            raise KitError(f"kit {self.name} has no rule {name!r}") from None
 
     @property
     def ngspice_dir(self):
@@ -85,26 +72,11 @@ def _sg13g2_layers():
     return layers
 
 
-# design rules used by the generators, in um (kit DRC deck names)
-SG13G2_RULES = {
-    "Act.a": 0.15, "Act.b": 0.21,
-    "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18, "Gat.d": 0.07,
-    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.e": 0.14, "Cnt.f": 0.11,
-    "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.d": 0.09,
-    "Mx.a": 0.20, "Mx.b": 0.21, "Mx.c1": 0.05, "Mx.d": 0.144,
-    "V.a": 0.19, "V.b": 0.22, "V1.c": 0.01, "Vx.c": 0.005,
-    "NW.a": 0.62, "NW.c": 0.31, "NW.d": 0.31, "NW.e": 0.24, "NW.f": 0.24,
-    "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c": 0.18, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.d1": 0.03,
-    "pSD.i": 0.30, "pSD.j": 0.30,
-}
-
-
 def _sg13g2(root):
     return Kit(
         name="ihp-sg13g2",
         root=Path(root) / "ihp-sg13g2",
         layers=_sg13g2_layers(),
-        rules=SG13G2_RULES,
         devices={"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
         corner_library="cornerMOSlv.lib",
         processes=("tt", "ss", "ff", "sf", "fs"),
@@ -124,9 +96,3 @@ def load(name, root=None):
         raise KitError(f"unknown kit {name!r}; kits that exist: {', '.join(sorted(KITS))}")
     return KITS[name](root if root is not None else pdk_root())
 
-
-def ngspice_env(kit):
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(kit.root.parent)
-    env["PDK"] = kit.root.name
-    return env

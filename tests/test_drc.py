@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -53,3 +54,21 @@ def test_kit_deck_finds_a_spacing_fault_across_the_tile_edge(tmp_path):
     library.write_gds(tmp_path / "faulty.gds")
     result = drc.run(tmp_path / "faulty.gds", "cim4t2t_tile3x3", tmp_path / "run", sg13g2)
     assert "M1.b" in {marker.rule for marker in result.markers}
+
+
+SWEEP = sorted((Path(__file__).resolve().parent / "cases" / "sweep").glob("*.toml"))
+
+
+@pytest.mark.drc
+def test_generator_sweep_tiles_clean(tmp_path):
+    sg13g2 = kit.load("ihp-sg13g2")
+
+    def check(path):
+        folder = tmp_path / path.stem
+        build.write(sizes.load(path), sg13g2, "cim4t2t", folder)
+        return path.stem, drc.run(folder / "cim4t2t_tile3x3.gds", "cim4t2t_tile3x3", folder / "run", sg13g2)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = dict(pool.map(check, SWEEP))
+    assert len(results) == 5
+    assert {name: result.summary() for name, result in results.items() if not result.clean} == {}

@@ -55,11 +55,11 @@ def test_wider_access_devices_widen_the_cell(drawn, tmp_path):
     assert cim4t2t.area_um2(wide) > cim4t2t.area_um2(loaded)
 
 
-def test_unequal_shared_devices_are_refused():
+def test_long_nmos_devices_that_do_not_fit_are_refused():
     text = (ROOT / "sizes" / "cim4t2t.toml").read_text()
-    unequal = sizes.parse(text.replace("mnm = { w = 0.15", "mnm = { w = 0.2"))
-    with pytest.raises(cim4t2t.LayoutError, match="device.mnm and device.mn1"):
-        cim4t2t.draw(unequal, kit.load("ihp-sg13g2"))
+    long = sizes.parse(text.replace("mn1 = { w = 0.15, l = 0.13", "mn1 = { w = 0.15, l = 1.0"))
+    with pytest.raises(cim4t2t.LayoutError, match="device.mnm and device.mn1 are too long"):
+        cim4t2t.draw(long, kit.load("ihp-sg13g2"))
 
 
 def test_build_writes_the_cell_and_its_tile(tmp_path):

@@ -7,7 +7,6 @@ from .draw import Drawing, snap
 TRACKS = 8
 TIE = 0.30
 M1 = 0.16
-M1_SPACE = 0.18
 MX = 0.20
 VIA = 0.19
 VIA_PAD = 0.29
@@ -16,11 +15,13 @@ NWELL_TO_NACTIV = 0.31
 NWELL_ENCLOSURE = 0.31
 NWELL_TIE_ENCLOSURE = 0.24
 NWELL_TO_PTIE = 0.24
-PSD_ENCLOSURE = 0.18
 PSD_TIE = 0.03
 PSD_GATE = 0.30
 POLY_PAD = 0.30
 STEP = 0.46
+BUS_FOOT = 0.15
+BUS_HEAD = 0.355 - STEP
+ROW_FOR_TRACKS = 1.42
 BUS_MIN_PITCH = 0.455
 ACCESS_FINGERS = 2
 WIDTH_STEP = 8 * 0.005
@@ -59,12 +60,16 @@ def plan_x(sizes):
 def plan(sizes):
     width, *_ = plan_x(sizes)
     n_tab = max(TAB, sizes["mn1"].w, sizes["mn2"].w, sizes["mnm"].w)
-    row = max(sizes["mp1"].w / ACCESS_FINGERS, sizes["mp2"].w / ACCESS_FINGERS, sizes["mpm"].w, TAB)
     n_bottom = 0.65
     n_top = n_bottom + n_tab
     p_bottom = n_top + NWELL_TO_NACTIV + NWELL_ENCLOSURE
+    top_margin = NWELL_ENCLOSURE + NWELL_TO_PTIE + TIE / 2
+    bus_height = BUS_FOOT + STEP * TRACKS + BUS_HEAD
+    row = max(sizes["mp1"].w / ACCESS_FINGERS, sizes["mp2"].w / ACCESS_FINGERS, sizes["mpm"].w,
+              ROW_FOR_TRACKS, bus_height - top_margin - p_bottom)
+    row = _ceil_to(row, 0.005)
     p_top = p_bottom + row
-    height = snap(p_top + NWELL_ENCLOSURE + NWELL_TO_PTIE + TIE / 2)
+    height = snap(p_top + top_margin)
     pitch = snap(width / TRACKS)
     return Plan(width, height, pitch, [], []), n_bottom, n_top, p_bottom, p_top
 
@@ -98,43 +103,43 @@ def draw(sizes, kit, name="cim4t2t"):
     mp1_strip = strip(d, ["BL", "WL", "Q", "WL", "BL"], x_mp1, p_bottom + row / 2, mp1.w / ACCESS_FINGERS, mp1.l)
     mp2_strip = strip(d, ["BLB", "WL", "QB", "WL", "BLB"], x_mp2, p_bottom + row / 2, mp2.w / ACCESS_FINGERS, mp2.l)
 
-    # nmos strips: multiplier pull-down with driver MN1, then driver MN2
+    # nmos strips: multiplier pull-down, driver MN1, driver MN2
     g_mpm = mpm_strip.gate("QB")
-    if mnm.l != mpm.l:
-        raise LayoutError(f"{sizes.path}: device.mnm.l and device.mpm.l share one gate line, so they must be equal")
-    xa = g_mpm.x0 - column_lengths(mnm.w)[1]
-    strip_a = _strip_a(d, xa, n_centre, mnm, mn1)
-    q_pad_x = x_mp1 + strip_length(["BL", "WL", "Q", "WL", "BL"], mp1.w / ACCESS_FINGERS, mp1.l) + ACTIV_SPACE / 2 - 0.025
+    strip_mnm = strip(d, ["PL", "QB", "VSS"], g_mpm.x0 - column_lengths(mnm.w)[1], n_centre, mnm.w, mnm.l)
+    strip_mn1 = strip(d, ["VSS", "QB", "Q"], strip_mnm.x1 + ACTIV_SPACE, n_centre, mn1.w, mn1.l)
+    q_pad_x = mp1_strip.x1 + ACTIV_SPACE / 2 - 0.025
     xb = q_pad_x - (0.07 + CONTACT / 2)
+    if strip_mn1.x1 + ACTIV_SPACE > xb + 1e-9:
+        raise LayoutError(f"{sizes.path}: device.mnm and device.mn1 are too long for the floor plan "
+                          f"({strip_mn1.x1 + ACTIV_SPACE:.3f} um needed, {xb:.3f} um free)")
     strip_b = strip(d, ["QB", "Q", "VSS"], xb, n_centre, mn2.w, mn2.l, extra={0: 0.16})
+    nmos = {"mnm": strip_mnm, "mn1": strip_mn1, "mn2": strip_b}
 
-    _poly(d, mpm_strip, mp1_strip, mp2_strip, strip_a, strip_b, n_top, n_bottom, p_top)
-    _metal1(d, width, height, mpm_strip, mp1_strip, mp2_strip, strip_a, strip_b, n_bottom, n_top, p_bottom, p_top)
+    _poly(d, mpm_strip, mp1_strip, mp2_strip, nmos, n_top, n_bottom, p_top)
+    _metal1(d, width, height, mpm_strip, mp1_strip, mp2_strip, nmos, n_bottom, p_bottom, p_top)
     _wells(d, width, height, n_top, p_bottom, p_top)
-    _upper(d, layout_plan, width, height, mpm_strip, mp1_strip, mp2_strip, strip_a, p_bottom)
+    _upper(d, layout_plan, width, height, mpm_strip, mp1_strip, mp2_strip, nmos["mnm"], p_bottom)
     d.rect("prBoundary", 0, 0, width, height)
     return d.cell(name), layout_plan
 
 
-def _strip_a(d, xa, centre, mnm, mn1):
-    if abs(mnm.w - mn1.w) > 1e-9 or abs(mnm.l - mn1.l) > 1e-9:
-        raise LayoutError("device.mnm and device.mn1 share one diffusion in this floor plan, so they need equal sizes")
-    return strip(d, ["PL", "QB", "VSS", "QB", "Q"], xa, centre, mn1.w, mn1.l)
-
-
-def _poly(d, mpm_strip, mp1_strip, mp2_strip, strip_a, strip_b, n_top, n_bottom, p_top):
+def _poly(d, mpm_strip, mp1_strip, mp2_strip, nmos, n_top, n_bottom, p_top):
+    # shared QB gate of MPM and MNM
     g_mpm = mpm_strip.gate("QB")
-    g_mnm = strip_a.gate("QB", 0)
-    d.rect("GatPoly", g_mnm.x0, g_mnm.y1, g_mpm.x1, g_mpm.y0)
+    g_mnm = nmos["mnm"].gate("QB")
+    d.rect("GatPoly", g_mnm.x0, g_mnm.y1, min(g_mnm.x1, g_mpm.x1), g_mpm.y0)
 
     # QB run above the nmos strips to a contact over MN2's drain
-    pad_x = strip_b.column("QB").x
-    d.rect("GatPoly", g_mnm.x0, n_top + 0.07, pad_x, n_top + 0.20)
+    pad_x = nmos["mn2"].column("QB").x
+    run_y0, run_y1 = n_top + 0.07, n_top + 0.20
+    d.rect("GatPoly", g_mnm.x0, run_y0, pad_x, run_y1)
+    g_mn1 = nmos["mn1"].gate("QB")
+    d.rect("GatPoly", g_mn1.x0, g_mn1.y1, g_mn1.x1, run_y1)
     d.centred("GatPoly", pad_x, n_top + 0.07 + POLY_PAD / 2, POLY_PAD, POLY_PAD)
     d.centred("Cont", pad_x, n_top + 0.07 + POLY_PAD / 2, CONTACT, CONTACT)
 
     # MN2's gate contact below the strips
-    g_q = strip_b.gate("Q")
+    g_q = nmos["mn2"].gate("Q")
     pad_y = n_bottom - 0.24
     d.rect("GatPoly", g_q.x0, pad_y, g_q.x1, g_q.y0)
     d.rect("GatPoly", g_q.x1 - 0.43, pad_y - POLY_PAD / 2, g_q.x1, pad_y + POLY_PAD / 2)
@@ -148,7 +153,7 @@ def _poly(d, mpm_strip, mp1_strip, mp2_strip, strip_a, strip_b, n_top, n_bottom,
         d.centred("Cont", gate.x, y, CONTACT, CONTACT)
 
 
-def _metal1(d, width, height, mpm_strip, mp1_strip, mp2_strip, strip_a, strip_b, n_bottom, n_top, p_bottom, p_top):
+def _metal1(d, width, height, mpm_strip, mp1_strip, mp2_strip, nmos, n_bottom, p_bottom, p_top):
     # supply rails with substrate ties on both edges
     for y in (0.0, height):
         d.centred("Activ", width / 2, y, width, TIE)
@@ -158,28 +163,28 @@ def _metal1(d, width, height, mpm_strip, mp1_strip, mp2_strip, strip_a, strip_b,
 
     # product line from the pass device to the pull-down and the bus via
     pl_top = mpm_strip.column("PL")
-    pl_bottom = strip_a.column("PL")
+    pl_bottom = nmos["mnm"].column("PL")
     x_pl = (pl_top.x + pl_bottom.x) / 2
     d.rect("Metal1", x_pl - 0.11, 0.355, x_pl + 0.11, pl_top.y1)
 
     # sources to VSS
-    for column in (strip_a.column("VSS"), strip_b.column("VSS")):
+    for column in (nmos["mnm"].column("VSS"), nmos["mn1"].column("VSS"), nmos["mn2"].column("VSS")):
         d.rect("Metal1", column.x - M1 / 2, 0.0, column.x + M1 / 2, column.y1)
 
     # Q: MN1 drain, access drain, MN2 gate (below the strips)
-    q_n = strip_a.column("Q")
+    q_n = nmos["mn1"].column("Q")
     q_p = mp1_strip.column("Q")
     y_h = p_bottom - 0.25
     d.rect("Metal1", q_n.x - M1 / 2, n_bottom - 0.32, q_n.x + M1 / 2, y_h + M1 / 2)
-    d.rect("Metal1", q_n.x - M1 / 2, y_h - M1 / 2, q_p.x + M1 / 2, y_h + M1 / 2)
+    d.rect("Metal1", min(q_n.x, q_p.x) - M1 / 2, y_h - M1 / 2, max(q_n.x, q_p.x) + M1 / 2, y_h + M1 / 2)
     d.rect("Metal1", q_p.x - M1 / 2, y_h - M1 / 2, q_p.x + M1 / 2, q_p.y0 + 0.01)
-    g_q = strip_b.gate("Q")
+    g_q = nmos["mn2"].gate("Q")
     gq_x = g_q.x1 - 0.43 + POLY_PAD / 2
     gq_y = n_bottom - 0.24
     d.rect("Metal1", q_n.x - M1 / 2, gq_y - M1 / 2, gq_x + M1 / 2 + 0.05, gq_y + M1 / 2)
 
     # QB: MN2 drain, poly contact of the QB gates, access drain
-    qb_n = strip_b.column("QB")
+    qb_n = nmos["mn2"].column("QB")
     qb_p = mp2_strip.column("QB")
     d.rect("Metal1", qb_n.x - M1 / 2, qb_n.y0, qb_n.x + M1 / 2, y_h + M1 / 2)
     d.rect("Metal1", qb_n.x - M1 / 2, y_h - M1 / 2, qb_p.x + M1 / 2, y_h + M1 / 2)
@@ -209,7 +214,7 @@ def _wells(d, width, height, n_top, p_bottom, p_top):
     d.rect("pSD", -PSD_TIE, height - TIE / 2 - PSD_TIE, width + PSD_TIE, height + TIE / 2 + PSD_TIE)
 
 
-def _upper(d, layout_plan, width, height, mpm_strip, mp1_strip, mp2_strip, strip_a, p_bottom):
+def _upper(d, layout_plan, width, height, mpm_strip, mp1_strip, mp2_strip, strip_mnm, p_bottom):
     y_in = p_bottom + 0.35
     y_vdd = y_in + 0.45
     y_bl = y_vdd + 0.43
@@ -238,7 +243,7 @@ def _upper(d, layout_plan, width, height, mpm_strip, mp1_strip, mp2_strip, strip
         left, right = strip_.columns[0], strip_.columns[-1]
         middle = strip_.columns[1]
         for column in (left, right):
-            d.rect("Metal1", column.x - 0.105, column.y0, column.x + 0.105, column.y1)
+            d.rect("Metal1", column.x - 0.105, min(column.y0, y_bl - 0.145), column.x + 0.105, max(column.y1, y_bl + 0.145))
             via_stack(d, column.x, y_bl, "Metal1", "Metal2")
         d.hline("Metal2", left.x - 0.145, right.x + 0.145, y_bl, MX + 0.04)
         via_stack(d, middle.x, y_bl, "Metal2", "Metal3")
@@ -252,11 +257,11 @@ def _upper(d, layout_plan, width, height, mpm_strip, mp1_strip, mp2_strip, strip
         d.centred("Metal2", x_vss, y, MX + 0.1, VIA_PAD + 0.2)
     d.vline("Metal3", x_vss, -0.145, height + 0.145, MX)
 
-    _bus(d, layout_plan, width, height, strip_a, mpm_strip)
+    _bus(d, layout_plan, width, height, strip_mnm, mpm_strip)
 
 
-def _bus(d, layout_plan, width, height, strip_a, mpm_strip):
-    x_pl = (mpm_strip.column("PL").x + strip_a.column("PL").x) / 2
+def _bus(d, layout_plan, width, height, strip_mnm, mpm_strip):
+    x_pl = (mpm_strip.column("PL").x + strip_mnm.column("PL").x) / 2
     pitch = layout_plan.pitch
     xs = [snap(x_pl + index * pitch) for index in range(TRACKS)]
     layer = ["Metal4" if index % 2 == 0 else "Metal5" for index in range(TRACKS)]

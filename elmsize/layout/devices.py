@@ -51,7 +51,7 @@ class Strip:
         return [g for g in self.gates if g.net == net][index]
 
 
-def column_lengths(width, extra=()):
+def column_lengths(width):
     dogbone = width < TAB - 1e-9
     gap = ACTIV_ENCLOSURE + TAB_TO_GATE if dogbone else CONTACT_TO_GATE
     return dogbone, ACTIV_ENCLOSURE + CONTACT + gap, gap + CONTACT + gap
@@ -69,7 +69,7 @@ def strip_length(sequence, width, length, extra=None):
 
 
 def strip(drawing, sequence, x0, centre, width, length, extra=None):
-    """Horizontal diffusion with vertical gates; sequence alternates diffusion and gate nets."""
+    # horizontal diffusion with vertical gates; sequence alternates diffusion and gate nets
     if len(sequence) % 2 == 0 or len(sequence) < 3:
         raise ValueError(f"strip sequence {sequence} must alternate diffusion, gate, diffusion")
     dogbone, end, mid = column_lengths(width)

@@ -14,7 +14,6 @@ class Drawing:
         self.kit = kit
         self.shapes = defaultdict(list)
         self.labels = []
-        self.references = []
 
     def rect(self, layer, x0, y0, x1, y1):
         if x1 < x0:
@@ -36,10 +35,8 @@ class Drawing:
     def vline(self, layer, x, y0, y1, width):
         return self.rect(layer, x - width / 2, y0, x + width / 2, y1)
 
-    def label(self, layer, text, x, y, pin_box=None):
+    def label(self, layer, text, x, y):
         self.labels.append((layer, text, snap(x), snap(y)))
-        if pin_box is not None:
-            self.labels.append((layer, None, pin_box, None))
 
     def cell(self, name):
         cell = gdstk.Cell(name)
@@ -52,11 +49,7 @@ class Drawing:
                 cell.add(polygon)
         for layer_name, text, x, y in self.labels:
             layer = self.kit.layer(layer_name)
-            if text is None:
-                x0, y0, x1, y1 = x
-                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer.pin[0], datatype=layer.pin[1]))
-            else:
-                cell.add(gdstk.Label(text, (x, y), layer=layer.text[0], texttype=layer.text[1]))
+            cell.add(gdstk.Label(text, (x, y), layer=layer.text[0], texttype=layer.text[1]))
         return cell
 
 
