@@ -35,7 +35,7 @@ The S cases were run as plain-schematic probes with the first sizing
    * - R4
      - Hold needs 3 um access devices, which do not fit 6.5 um2, and the search cannot see area
      - high
-     - The generator gives the cell pitch from the sizes without drawing (elmsize.layout.cim4t2t.area_um2). The first sizing draws to a 4.60 x 3.77 um pitch (17.34 um2) and a 22.92 um2 bounding box, which signoff reports for the area row.
+     - The generator gives the cell pitch from the sizes without drawing (elmsize.layout.cim4t2t.area_um2). The first sizing draws to a 4.60 x 3.77 um pitch (17.34 um2, ``elmsize build``) and a 22.92 um2 bounding box (cim4t2t.area_um2 of ``signoff run signoff/cim.toml``).
      - signoff area row (pending with its figure); the sizing study is open
    * - R5
      - A rotating dummy row or mirrored rows break the rotating product bus

@@ -43,10 +43,10 @@ refuses longer devices with the length that was free.
 The PMOS row is at least 1.46 um high, so that the staircase of the product
 bus and the three Metal2 tracks (IN, VDD and the bitline straps) fit when the
 access devices are narrow. Wider access devices make the row, and the cell,
-taller. The generator was run on the committed sizing and on five sizings of
+taller. The test test_generator_sweep_tiles_clean draws the five sizings of
 tests/cases/sweep (access devices from 0.5 to 5.0 um, drivers up to 0.5/0.2 um,
-unequal lengths), and the kit's DRC deck found no violation in the 3x3 tile
-of any of them.
+unequal lengths) and runs the kit's DRC deck on the 3x3 tile of each, and
+``make tile-drc`` does the same for the committed sizing.
 
 Signals
 -------
@@ -82,6 +82,7 @@ Because the bus rotates, rows are never mirrored about a row edge. Columns are
 not mirrored either, because a mirrored column would put position 7 of two
 columns side by side on Metal5.
 
-The first sizing draws to a pitch of 4.60 x 3.77 um (17.34 um2). The bounding
-box of the lone cell, with the well and rail overhang, is 22.92 um2, and that
-is the figure that signoff reports for the area row.
+The first sizing draws to a pitch of 4.60 x 3.77 um (17.34 um2), as printed
+by ``elmsize build``. The bounding box of the lone cell, with the well and rail
+overhang, is 22.92 um2, the figure cim4t2t.area_um2 of
+``signoff run signoff/cim.toml`` that the area row judges.

@@ -1,7 +1,7 @@
 colour = "red"
 variant = "4t2t"
 kit = "ihp-sg13g2"
-source = "first sizing from the lead probes of the architecture (plain schematic, drivers 0.15/0.13, access 3.0/0.13, MPM 0.3/0.13, MNM 0.15/0.13) and the read offset of the design review (VWLR = VDD - 0.5 V); the start point of the sizing study, not a search result"
+source = "first sizing from the plain-schematic probes that the architecture gives as starting points (drivers 0.15/0.13, access 3.0/0.13, MPM 0.3/0.13, MNM 0.15/0.13) and the read offset of the design review (VWLR = VDD - 0.5 V); the start point of the sizing study, not a search result"
 
 [device]
 mn1 = { w = 0.15, l = 0.13 }
