@@ -5,7 +5,7 @@ import gdstk
 import klayout.db as db
 
 from ..kit import load
-from .cim4t2t import MX
+from .cim4t2t import MX, bus_layers
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
@@ -18,7 +18,7 @@ class BusError(ValueError):
 
 
 def track_layers(count):
-    return ["Metal4" if position % 2 == 0 else "Metal5" for position in range(count)]
+    return bus_layers(count)
 
 
 def _check_rows(rows):

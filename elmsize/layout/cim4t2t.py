@@ -20,7 +20,9 @@ PSD_GATE = 0.30
 POLY_PAD = 0.30
 STEP = 0.46
 BUS_FOOT = 0.15
-BUS_HEAD = 0.355 - STEP
+BUS_HEAD = 0.355
+GATE_PAD_BELOW = 0.24
+GATE_PAD_REACH = 0.43
 ROW_FOR_TRACKS = 1.42
 BUS_MIN_PITCH = 0.455
 ACCESS_FINGERS = 2
@@ -64,7 +66,7 @@ def plan(sizes):
     n_top = n_bottom + n_tab
     p_bottom = n_top + NWELL_TO_NACTIV + NWELL_ENCLOSURE
     top_margin = NWELL_ENCLOSURE + NWELL_TO_PTIE + TIE / 2
-    bus_height = BUS_FOOT + STEP * TRACKS + BUS_HEAD
+    bus_height = BUS_FOOT + STEP * (TRACKS - 1) + BUS_HEAD
     row = max(sizes["mp1"].w / ACCESS_FINGERS, sizes["mp2"].w / ACCESS_FINGERS, sizes["mpm"].w,
               ROW_FOR_TRACKS, bus_height - top_margin - p_bottom)
     row = _ceil_to(row, 0.005)
@@ -72,6 +74,18 @@ def plan(sizes):
     height = snap(p_top + top_margin)
     pitch = snap(width / TRACKS)
     return Plan(width, height, pitch, [], []), n_bottom, n_top, p_bottom, p_top
+
+
+def bus_layers(count=TRACKS):
+    return ["Metal4" if position % 2 == 0 else "Metal5" for position in range(count)]
+
+
+def word_line_y(p_top):
+    return p_top + 0.07 + POLY_PAD / 2
+
+
+def q_gate_contact(gate, n_bottom):
+    return gate.x1 - GATE_PAD_REACH + POLY_PAD / 2, n_bottom - GATE_PAD_BELOW
 
 
 def area_um2(sizes):
@@ -140,14 +154,14 @@ def _poly(d, mpm_strip, mp1_strip, mp2_strip, nmos, n_top, n_bottom, p_top):
 
     # MN2's gate contact below the strips
     g_q = nmos["mn2"].gate("Q")
-    pad_y = n_bottom - 0.24
+    pad_x, pad_y = q_gate_contact(g_q, n_bottom)
     d.rect("GatPoly", g_q.x0, pad_y, g_q.x1, g_q.y0)
-    d.rect("GatPoly", g_q.x1 - 0.43, pad_y - POLY_PAD / 2, g_q.x1, pad_y + POLY_PAD / 2)
-    d.centred("Cont", g_q.x1 - 0.43 + POLY_PAD / 2, pad_y, CONTACT, CONTACT)
+    d.rect("GatPoly", g_q.x1 - GATE_PAD_REACH, pad_y - POLY_PAD / 2, g_q.x1, pad_y + POLY_PAD / 2)
+    d.centred("Cont", pad_x, pad_y, CONTACT, CONTACT)
 
     # word-line contacts above the access devices
+    y = word_line_y(p_top)
     for gate in mp1_strip.gates + mp2_strip.gates:
-        y = p_top + 0.07 + POLY_PAD / 2
         d.rect("GatPoly", gate.x0, gate.y1, gate.x1, y)
         d.centred("GatPoly", gate.x, y, POLY_PAD, POLY_PAD)
         d.centred("Cont", gate.x, y, CONTACT, CONTACT)
@@ -179,8 +193,7 @@ def _metal1(d, width, height, mpm_strip, mp1_strip, mp2_strip, nmos, n_bottom, p
     d.rect("Metal1", min(q_n.x, q_p.x) - M1 / 2, y_h - M1 / 2, max(q_n.x, q_p.x) + M1 / 2, y_h + M1 / 2)
     d.rect("Metal1", q_p.x - M1 / 2, y_h - M1 / 2, q_p.x + M1 / 2, q_p.y0 + 0.01)
     g_q = nmos["mn2"].gate("Q")
-    gq_x = g_q.x1 - 0.43 + POLY_PAD / 2
-    gq_y = n_bottom - 0.24
+    gq_x, gq_y = q_gate_contact(g_q, n_bottom)
     d.rect("Metal1", q_n.x - M1 / 2, gq_y - M1 / 2, gq_x + M1 / 2 + 0.05, gq_y + M1 / 2)
 
     # QB: MN2 drain, poly contact of the QB gates, access drain
@@ -191,7 +204,7 @@ def _metal1(d, width, height, mpm_strip, mp1_strip, mp2_strip, nmos, n_bottom, p
     d.rect("Metal1", qb_p.x - M1 / 2, y_h - M1 / 2, qb_p.x + M1 / 2, qb_p.y0 + 0.01)
 
     # word line
-    y_wl = p_top + 0.07 + POLY_PAD / 2
+    y_wl = word_line_y(p_top)
     d.hline("Metal1", 0.0, width, y_wl, M1)
     d.label("Metal1", "WL", width / 2, y_wl)
     d.label("Metal1", "VSS", width / 2, 0.0)
@@ -264,8 +277,8 @@ def _bus(d, layout_plan, width, height, strip_mnm, mpm_strip):
     x_pl = (mpm_strip.column("PL").x + strip_mnm.column("PL").x) / 2
     pitch = layout_plan.pitch
     xs = [snap(x_pl + index * pitch) for index in range(TRACKS)]
-    layer = ["Metal4" if index % 2 == 0 else "Metal5" for index in range(TRACKS)]
-    y_pl = 0.15
+    layer = bus_layers()
+    y_pl = BUS_FOOT
     y0 = snap(y_pl + STEP)
     ys = [snap(y0 + index * STEP) for index in range(TRACKS - 1)]
     layout_plan.bus_x[:] = xs

@@ -57,15 +57,10 @@ def column_lengths(width):
     return dogbone, ACTIV_ENCLOSURE + CONTACT + gap, gap + CONTACT + gap
 
 
-def strip_length(sequence, width, length, extra=None):
-    dogbone, end, mid = column_lengths(width)
-    extra = extra or {}
-    columns = sequence[0::2]
-    total = 0.0
-    for index, _ in enumerate(columns):
-        total += end if index in (0, len(columns) - 1) else mid
-        total += extra.get(index, 0.0)
-    return total + length * (len(sequence) // 2)
+def strip_length(sequence, width, length):
+    _, end, mid = column_lengths(width)
+    columns = len(sequence[0::2])
+    return 2 * end + (columns - 2) * mid + length * (len(sequence) // 2)
 
 
 def strip(drawing, sequence, x0, centre, width, length, extra=None):
