@@ -3,8 +3,9 @@ Design review
 
 The table holds the findings of the design review of the architecture (R1 to
 R10) and of the second review of the plan (S1 to S5), with the fix taken and
-the test or run that covers each one in this repository. "Open" means that a
-later part of the work covers it, and the item stands in signoff/pending.
+the test or run that covers each one in this repository. T1 comes from round 2
+of the design review, on the plan's second edition. "Open" means that a later
+part of the work covers it, and the item stands in signoff/pending.
 The S cases were run as plain-schematic probes with the first sizing
 (doc/probes/results.rst).
 
@@ -21,17 +22,17 @@ The S cases were run as plain-schematic probes with the first sizing
      - W = 1, IN = 0: a floating PL is lifted by two rising neighbouring product tracks
      - high
      - The eight product tracks of a column alternate between Metal4 (even positions) and Metal5 (odd positions), so neighbouring positions never share a layer and do not overlap. A keeper is not used.
-     - tests/test_bus.py (layer alternation); the victim case of the cim bench and of array_cim is open
+     - tests/test_bus.py (layer alternation); case c of the cim bench (W = 1, IN low, two neighbouring tracks rising with 2.8 fF each, estimated in loads/cim4t2t.toml) at 45 corners and 40 samples, row cim_levels, met with 0.3 mV of margin at fs_1p08_27 (doc/cell_results.rst); array_cim and the extracted coupling are open
    * - R2
      - CIM delay sized without the product-bus load
      - high
-     - The cell benches will carry the longest track's capacitance from loads/cim4t2t.toml.
-     - open (cell cim bench, array_cim)
+     - The cim and drift benches carry the longest track's estimated capacitance from loads/cim4t2t.toml (2.6 fF to ground and 2.8 fF to each neighbour).
+     - cim_delay and cim_delay_mc at 45 corners and 40 samples, unmet (392.3 ps at ss_1p08_m40) and pending; array_cim is open
    * - R3
      - Read disturb measured with the cell's own bitline load, and sf_1p08_85 missing from the array corners
      - high
-     - The read bench will carry a full column's bitline capacitance; sf_1p08_85 is in the locked array_rw corners.
-     - open (cell read bench, array_rw)
+     - The read and write benches carry nine more cells of the column, 34.6 fF on each bitline (loads/cim4t2t.toml), and precharge through 2.0/0.13 um PMOS; sf_1p08_85 is in the locked array_rw corners.
+     - read_disturb, read_split and their twins at 45 corners and 40 samples, met (0.159 V at ff_1p08_85, 60.5 mV at ss_1p08_m40); array_rw is open
    * - R4
      - Hold needs 3 um access devices, which do not fit 6.5 um2, and the search cannot see area
      - high
@@ -50,8 +51,8 @@ The S cases were run as plain-schematic probes with the first sizing
    * - R7
      - uic starts an unwritten node above the rail; signed figures fail a lone maximum
      - medium
-     - none yet
-     - open (every cell bench)
+     - The hold bench starts from a write, the other cell benches from ``.ic`` without ``uic``. Every figure against a lone maximum is a magnitude, clipped at zero.
+     - every cell bench at 45 corners; tests/test_bench_measures.py (a node below its rail reads zero)
    * - R8
      - Hold at -40 C passes only because leakage is slow
      - medium
@@ -80,15 +81,20 @@ The S cases were run as plain-schematic probes with the first sizing
    * - S3
      - A bitline held low drains the high nodes of its column. The probe lost 120 mV after 1.24 us at fs_1p32_85 and 591 mV after 10 us, without a flip, and needed 20.4 us at VDD to recover.
      - medium
-     - Longest bitline-low time of 1 us stated in doc/operation.rst; own row bitline_low at all corners.
-     - pending until the bitline-low bench exists
+     - Longest bitline-low time of 1 us stated in doc/operation.rst; own row bitline_low at all corners, with the recovery time printed beside it.
+     - bitline_low bench at 45 corners, unmet (318.3 mV at ff_1p32_85, 113 to 141 mV of it coupled by the layout) and pending
    * - S4
      - The drift row tests only a stored 1, where QB is held low. The probe gave 47.8 mV for a stored 0 against 15.5 mV for a stored 1, both under 100 mV.
      - low
-     - The drift benches will print qb_mv for both stored states.
-     - open (drift bench)
+     - The drift bench prints qb_mv for both stored states, each from its rail.
+     - qb_drift and qb_drift_mc at 45 corners and 40 samples, met (24.4 mV for a stored 0 at ff_1p32_85)
    * - S5
      - Writing some columns of a row destroys the others. The probe flipped a stored 1 at all five corners with the bitlines at VDD, and a driven bitline released 200 ps before WL lost the written 1.
      - high
      - Every write drives all eight columns, and WL goes off before a driven bitline returns to VDD (doc/operation.rst). The Verilog model will set the affected bits to X.
      - open (behavioural Verilog)
+   * - T1
+     - After a write the high node starts up to 240 mV above VDD, so a move measured from the start of the window depends on how the bench reached its state
+     - high
+     - hold, bitline_low and the stored-0 drift case are measured from the written rail (VDD minus the least voltage of a high node, the greatest voltage of a low node, never below zero); the hold bench prints the overshoot after its write as overshoot_mv.
+     - tests/test_benches.py runs the hold bench started by a write and by ``.ic`` at fs_1p32_85 and holds the moves within 5 mV (84.1 and 85.8 mV against 84.8 and 87.1 mV)

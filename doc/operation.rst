@@ -53,6 +53,9 @@ Conditions
    * - Read sense time, from WL at VWLR
      - 5 ns
      - read_split and read_split_mc (at least 50 mV of the right sign)
+   * - Precharge of each bitline
+     - a 2.0/0.13 um sg13_lv_pmos to VDD, released before WL starts to fall (0.05 ns before in a read); the array's precharge is drawn to match
+     - read and write benches (elmsize.benches.PRECHARGE_W)
    * - Longest time a bitline may be held at 0 V
      - 1 us
      - bitline_low
@@ -68,8 +71,9 @@ on a column whose bitlines are held at VDD pulls both storage nodes to the
 same level and the cell loses its data. For the same reason a driven bitline
 must stay at 0 V until WL is off. A bitline held low takes the feed away from
 the high nodes of the unselected cells of its column, so the time it may stay
-low is bounded. The recovery time with the bitline back at VDD is measured by
-the bitline_low bench, which is not built yet.
+low is bounded. The bitline_low bench measures the move of the high node and
+the time it needs with the bitline back at VDD to return within 10 mV of a
+cell held normally. That row is not met yet (doc/cell_results.rst).
 
 The plain-schematic probes behind these values are reported in
 doc/probes/results.rst, and their figures are not sign-off results.

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import drc, kit, netlist, sizes
+from . import benches, drc, kit, loads, netlist, results, sizes
 from .layout import build as layout_build
 from .layout.cim4t2t import LayoutError
 
@@ -30,7 +30,11 @@ def command_build(args):
     out = Path(args.out)
     cell = CELLS[loaded.variant]
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    (out / "cells" / f"{cell}.spice").write_text(netlist.render_cell(loaded, f"{cell}.spice.j2"))
+    schematic = out / "cells" / f"{cell}.spice"
+    schematic.write_text(netlist.render_cell(loaded, f"{cell}.spice.j2"))
+    loads_path = Path(args.loads) if args.loads else ROOT / "loads" / f"{cell}.toml"
+    decks = benches.write_all(loaded, loads_path, chosen_kit, out, schematic)
+    print(f"{cell}: {len(decks)} bench decks in {decks[0].parent}")
     layout_plan = layout_build.write(loaded, chosen_kit, cell, out / "gds")
     print(f"{cell}: {layout_plan.width:.3f} x {layout_plan.height:.3f} um pitch, "
           f"{layout_plan.width * layout_plan.height:.3f} um2, bus pitch {layout_plan.pitch:.3f} um")
@@ -49,6 +53,9 @@ def command_tile_drc(args):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["results"]:
+        return results.main(argv[1:])
     parser = argparse.ArgumentParser(prog="elmsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (
@@ -59,11 +66,13 @@ def main(argv=None):
         sub.add_argument("--variant", default="4t2t")
         sub.add_argument("--sizes", help="sizes file (default sizes/cimVARIANT.toml)")
         sub.add_argument("--out", default=str(ROOT / "build"))
+        sub.add_argument("--loads", help="array loads file (default loads/cimVARIANT.toml)")
         sub.set_defaults(function=function)
+    commands.add_parser("results", help="the cell results table of a signoff run (elmsize results --help)", add_help=False)
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (sizes.SizesError, kit.KitError, drc.DrcError, LayoutError) as error:
+    except (sizes.SizesError, loads.LoadsError, benches.BenchError, kit.KitError, drc.DrcError, LayoutError) as error:
         print(f"elmsize: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,1 @@
+include = "tests/cases/results/absent.limits.toml"

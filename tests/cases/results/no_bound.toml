@@ -1,0 +1,5 @@
+include = "tests/cases/results/limits.toml"
+
+[[spec]]
+name = "read_flip"
+figure = "read.flips"

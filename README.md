@@ -11,7 +11,9 @@ On a fresh machine, from a clone of this repository:
 | `make signoff` | creates `.venv` and installs the Python packages, renders the schematic, draws the layout and runs `signoff run signoff/cim.toml` on the default variant (4t2t) |
 | `make test` | creates `.venv` if needed and runs the pytest tests |
 
-Other targets: `make build` (schematic, layout and the 3x3 tile under build/), `make tile-drc` (the kit's KLayout DRC deck on the 3x3 tile, so that abutment faults show at cell level) and `make clean`. `VARIANT=...` selects a variant once there is more than one.
+Other targets: `make build` (schematic, layout, the 3x3 tile and the bench decks under build/), `make tile-drc` (the kit's KLayout DRC deck on the 3x3 tile, so that abutment faults show at cell level) and `make clean`. `VARIANT=...` selects a variant once there is more than one.
+
+After a signoff run, `.venv/bin/elmsize results --label "..." --out doc/cell_results_table.rst` writes the cell results table of doc/cell_results.rst from build/signoff/cim.
 
 The Python packages come from PyPI by name: numpy, scipy, optuna, jinja2, gdstk, klayout, matplotlib and pytest. The machine must provide ngspice, KLayout, Magic and Netgen on PATH and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 
@@ -23,9 +25,11 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | Path | Holds |
 |---|---|
-| elmsize/ | the Python package: kit facts (kit.py), sizes (sizes.py), schematic rendering (netlist.py), layout generators (layout/), the tile DRC run (drc.py) |
+| elmsize/ | the Python package: kit facts (kit.py), sizes (sizes.py), array loads (loads.py), schematic rendering (netlist.py), bench rendering (benches.py), the ngspice runner for the project's own simulations (spice.py), Liberty tables (liberty.py), the results table (results.py), layout generators (layout/), the tile DRC run (drc.py) |
 | cells/ | Jinja2 schematics of the cells |
+| benches/ | Jinja2 bench decks: hold, read, write, cim, drift and bitline_low |
 | sizes/ | the sizes of each variant |
+| loads/ | the loads that the array puts on one cell, estimated until the array is extracted |
 | signoff/ | cim.toml, the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ for inputs written here and fixtures/ for files from elsewhere |
 | doc/ | the design review table, operating conditions, the layout description and probe reports |
