@@ -97,8 +97,8 @@ Rows that are met
 -----------------
 
 Hold has its least margin at fs_1p32_85 (71.6 mV), where the driver's
-leakage beats the access PMOS most. The read rows hold with room. The least
-split is 60.5 mV at ss_1p08_m40, and the largest disturb is 0.159 V at
+leakage beats the access PMOS most. The read rows are met. The least split
+is 60.5 mV at ss_1p08_m40, and the largest disturb is 0.159 V at
 ff_1p08_85. Writes take at most 43 ps. The victim case keeps its output within
 10 % of VDD at every corner, but only just. Its product line rises to
 0.50 V, where the pass PMOS clamps it, and at fs_1p08_27 the restorer output
@@ -164,7 +164,9 @@ Cost
 ----
 
 One variant runs 510 bench simulations: hold 125 (45 corners and two sets of
-40 samples), read, write, cim and drift 85 each, bitline_low 45. One run of the
-extracted cell takes about 0.5 to 1.0 CPU-s for hold, read, write and cim and
-1.6 to 2.0 CPU-s for drift and bitline_low on this machine. The whole signoff
-run of the variant, DRC, LVS and extraction included, used 11.8 CPU-minutes.
+40 samples), read, write, cim and drift 85 each, bitline_low 45. Single runs
+of the extracted cell through ``elmsize.spice.run`` at tt_1p20_27 and
+ss_1p08_m40, nominal and with mismatch, took 0.50 to 1.42 CPU-s for hold,
+read, write and cim and 1.56 to 1.96 CPU-s for drift and bitline_low. The
+signoff run of 2026-12-23 on 8 cores, DRC, LVS and extraction included, used
+11.7 CPU-minutes (11 min 24 s user, 15 s system) in 92 s.
