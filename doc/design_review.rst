@@ -61,7 +61,7 @@ The S cases were run as plain-schematic probes with the first sizing
    * - R9
      - CI overruns 60 minutes on 2 cores once array benches run
      - high
-     - CI now runs the tests, the tile DRC and the cell's drc, lvs and pex; its times are given in the closing report of each change.
+     - CI now runs the tests (with the generator sweep through signoff's drc and lvs) and the whole signoff run, which checks drc, lvs and pex of the cell and of its 3x3 tile; its times are given in the closing report of each change.
      - .ci/run; the array budget is open
    * - R10
      - The scorer fault would run a whole search in CI

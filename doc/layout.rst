@@ -43,10 +43,34 @@ refuses longer devices with the length that was free.
 The PMOS row is at least 1.46 um high, so that the staircase of the product
 bus and the three Metal2 tracks (IN, VDD and the bitline straps) fit when the
 access devices are narrow. Wider access devices make the row, and the cell,
-taller. The test test_generator_sweep_tiles_clean draws the five sizings of
-tests/cases/sweep (access devices from 0.5 to 5.0 um, drivers up to 0.5/0.2 um,
-unequal lengths) and runs the kit's DRC deck on the 3x3 tile of each, and
-``make tile-drc`` does the same for the committed sizing.
+taller.
+
+Checks of the drawn cell
+------------------------
+
+The abutment test is the 3x3 tile, cim4t2t_tile3x3: nine cells placed by
+translation, as the array places them (rows and columns are not mirrored, see
+Product bus), with every port of the tile labelled in the top cell (WL_r and
+IN_r along row r, BL_c and BLB_c down column c, PL_r_c for each cell, VDD and
+VSS). It is a listed cell of signoff/cim.toml with a schematic that
+``elmsize build`` generates from the same tiling (build/cells/), so
+``signoff run signoff/cim.toml`` runs the kit's DRC across every edge that a
+cell shares with a neighbour, LVS that shows which nets abutment joins (54
+devices and 23 ports), and pex on it. The project runs no DRC deck of its own
+and reads no DRC report.
+
+The generator sweep is judged the same way. ``make sweep`` draws the five
+sizings of tests/cases/sweep (access devices from 0.5 to 5.0 um, drivers up to
+0.5/0.2 um, unequal lengths) into build/sweep/CASE and calls
+``signoff run signoff/sweep.toml -D case=CASE --only drc,lvs`` on the cell and
+its tile; tests/test_sweep.py runs it and reads only each run's report.json.
+On 2026-12-24 all five cases passed drc and lvs.
+
+A planted spacing error shows that the tile is judged: with the generator's
+active spacing lowered from 0.21 to 0.15 um (tests/faults/tile_activ_spacing.patch
+applied to a copy of the project), ``signoff run signoff/cim.toml --only drc``
+failed drc on the tile with 36 Act.b, 18 pSD.c and 9 M2.b markers, and on the
+lone cell with 4, 2 and 1, in the run of 2026-12-24.
 
 Signals
 -------

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, drc, kit, loads, netlist, results, sizes
+from . import benches, kit, loads, netlist, results, sizes
 from .layout import build as layout_build
 from .layout.cim4t2t import LayoutError
 
@@ -36,20 +36,12 @@ def command_build(args):
     decks = benches.write_all(loaded, loads_path, chosen_kit, out, schematic)
     print(f"{cell}: {len(decks)} bench decks in {decks[0].parent}")
     layout_plan = layout_build.write(loaded, chosen_kit, cell, out / "gds")
+    tile = layout_build.tile_name(cell)
+    (out / "cells" / f"{tile}.spice").write_text(layout_build.tile_schematic(cell))
+    print(f"{tile}: layout and schematic")
     print(f"{cell}: {layout_plan.width:.3f} x {layout_plan.height:.3f} um pitch, "
           f"{layout_plan.width * layout_plan.height:.3f} um2, bus pitch {layout_plan.pitch:.3f} um")
     return 0
-
-
-def command_tile_drc(args):
-    loaded, chosen_kit = _load(args)
-    cell = CELLS[loaded.variant]
-    gds = Path(args.out) / "gds" / f"{cell}_tile3x3.gds"
-    result = drc.run(gds, f"{cell}_tile3x3", Path(args.out) / "drc" / f"{cell}_tile3x3", chosen_kit)
-    print(result.summary())
-    for marker in result.markers[:20]:
-        print(f"  {marker.rule}: {marker.where}")
-    return 0 if result.clean else 1
 
 
 def main(argv=None):
@@ -59,8 +51,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="elmsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (
-        ("build", command_build, "render the schematic and draw the layout and its 3x3 tile"),
-        ("tile-drc", command_tile_drc, "run the kit's DRC deck on the 3x3 tile"),
+        ("build", command_build, "render the schematics and the bench decks and draw the layout and its 3x3 tile"),
     ):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--variant", default="4t2t")
@@ -72,7 +63,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (sizes.SizesError, loads.LoadsError, benches.BenchError, kit.KitError, drc.DrcError, LayoutError) as error:
+    except (sizes.SizesError, loads.LoadsError, benches.BenchError, kit.KitError, LayoutError) as error:
         print(f"elmsize: {error}", file=sys.stderr)
         return 2
 

@@ -50,12 +50,8 @@ class Kit:
     def stdcell_spice(self):
         return self.root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-    @property
-    def drc_script(self):
-        return self.root / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-
     def check_installed(self):
-        missing = [str(p) for p in (self.spiceinit, self.model_dir / self.corner_library, self.drc_script) if not p.exists()]
+        missing = [str(p) for p in (self.spiceinit, self.model_dir / self.corner_library) if not p.exists()]
         if missing:
             raise KitError(f"kit {self.name} is incomplete under {self.root}: missing {', '.join(missing)}")
         return self
