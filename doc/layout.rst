@@ -64,13 +64,15 @@ sizings of tests/cases/sweep (access devices from 0.5 to 5.0 um, drivers up to
 0.5/0.2 um, unequal lengths) into build/sweep/CASE and calls
 ``signoff run signoff/sweep.toml -D case=CASE --only drc,lvs`` on the cell and
 its tile; tests/test_sweep.py runs it and reads only each run's report.json.
-On 2026-12-24 all five cases passed drc and lvs.
+In the CI run of 2026-12-24 on a clean clone (.ci/run, make test) all five
+cases passed drc and lvs.
 
 A planted spacing error shows that the tile is judged: with the generator's
 active spacing lowered from 0.21 to 0.15 um (tests/faults/tile_activ_spacing.patch
 applied to a copy of the project), ``signoff run signoff/cim.toml --only drc``
 failed drc on the tile with 36 Act.b, 18 pSD.c and 9 M2.b markers, and on the
-lone cell with 4, 2 and 1, in the run of 2026-12-24.
+lone cell with 4, 2 and 1, in the run of 2026-12-24 on a clone of commit
+7c79954.
 
 Signals
 -------
