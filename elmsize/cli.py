@@ -38,9 +38,14 @@ def command_build(args):
     layout_plan = layout_build.write(loaded, chosen_kit, cell, out / "gds")
     tile = layout_build.tile_name(cell)
     (out / "cells" / f"{tile}.spice").write_text(layout_build.tile_schematic(cell))
-    print(f"{tile}: layout and schematic")
+    column = layout_build.column_name(cell)
+    (out / "cells" / f"{column}.spice").write_text(layout_build.column_schematic(cell))
+    block = layout_build.block_name(cell)
+    (out / "cells" / f"{block}.spice").write_text(layout_build.block_schematic(cell))
+    print(f"{tile}, {column}, {block}: layouts and schematics")
     print(f"{cell}: {layout_plan.width:.3f} x {layout_plan.height:.3f} um pitch, "
-          f"{layout_plan.width * layout_plan.height:.3f} um2, bus pitch {layout_plan.pitch:.3f} um")
+          f"bounding box {layout_plan.area:.3f} um2, bus pitch {layout_plan.pitch:.3f} um, "
+          f"access devices in {layout_plan.fingers} finger(s), nwell tie {layout_plan.tie}")
     return 0
 
 
@@ -51,7 +56,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="elmsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (
-        ("build", command_build, "render the schematics and the bench decks and draw the layout and its 3x3 tile"),
+        ("build", command_build, "render the schematics and the bench decks and draw the layout, its 3x3 tile, its 8-row column and two such columns side by side"),
     ):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--variant", default="4t2t")

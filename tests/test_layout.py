@@ -8,9 +8,11 @@ from elmsize import kit, sizes
 from elmsize.layout import build, cim4t2t
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = {"WL": 8, "VSS": 8, "PL": 8, "IN": 10, "VDD": 10, "BL": 30, "BLB": 30}
+PORTS = {"WL": 8, "VSS": 8, "PL": 8, "IN": 30, "VDD": 30, "BL": 10, "BLB": 10}
 ALLOWED = {(1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0),
            (50, 0), (66, 0), (67, 0), (31, 0), (189, 4)}
+SWEEP = sorted((ROOT / "tests" / "cases" / "sweep").glob("*.toml"))
+KIT = kit.load("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")
@@ -38,45 +40,81 @@ def test_only_logic_layers_are_drawn(drawn):
     assert (25, 0) not in layers
 
 
-def test_plan_area_is_the_drawn_pitch(drawn):
-    loaded, cell, plan = drawn
-    boundary = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (189, 4)]
-    (x0, y0), (x1, y1) = boundary[0].bounding_box()
-    assert (x0, y0) == (0, 0)
-    assert cim4t2t.area_um2(loaded) == pytest.approx((x1 - x0) * (y1 - y0))
+
+
+@pytest.mark.parametrize("path", [ROOT / "sizes" / "cim4t2t.toml"] + SWEEP, ids=lambda path: path.stem)
+def test_area_function_is_the_drawn_bounding_box(path):
+    loaded = sizes.load(path)
+    cell, plan = cim4t2t.draw(loaded, KIT)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    assert (x0, y0, x1, y1) == pytest.approx(plan.box, abs=1e-6)
+    assert cim4t2t.area_um2(loaded) == round((x1 - x0) * (y1 - y0), 4)
     assert plan.pitch == pytest.approx(plan.width / 8)
 
 
-def test_wider_access_devices_widen_the_cell(drawn, tmp_path):
+@pytest.mark.parametrize("path", [ROOT / "sizes" / "cim4t2t.toml"] + SWEEP, ids=lambda path: path.stem)
+def test_only_what_the_mirrored_row_below_shares_is_past_the_pitch(path):
+    cell, plan = cim4t2t.draw(sizes.load(path), KIT)
+    layers = {}
+    for polygon in cell.polygons:
+        layers.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    for key, polygons in layers.items():
+        (x0, y0), (x1, y1) = gdstk.Cell("box").add(*polygons).bounding_box()
+        assert x0 >= -1e-6 and x1 <= plan.width + 1e-6 and y1 <= plan.height + 1e-6, key
+        assert y0 >= -plan.overhang - 1e-6, key
+        below = gdstk.boolean(polygons, gdstk.rectangle((-1, -1), (plan.width + 1, 0)), "and")
+        if not below:
+            continue
+        # the part below the edge, mirrored, must already be drawn above it
+        mirrored = [polygon.copy().mirror((0, 0), (1, 0)) for polygon in below]
+        assert not gdstk.boolean(mirrored, polygons, "not", precision=1e-4), key
+    (x0, y0), (x1, y1) = gdstk.Cell("nwell").add(*layers[(31, 0)]).bounding_box()
+    assert (x0, x1, y1) == pytest.approx((0, plan.width, plan.height))
+
+
+def test_wider_access_devices_grow_the_cell(drawn):
     loaded, _, plan = drawn
     text = (ROOT / "sizes" / "cim4t2t.toml").read_text()
     wide = sizes.parse(text.replace("mp1 = { w = 3.0", "mp1 = { w = 4.0").replace("mp2 = { w = 3.0", "mp2 = { w = 4.0"))
-    _, wide_plan = cim4t2t.draw(wide, kit.load("ihp-sg13g2"))
-    assert wide_plan.height > plan.height
+    assert cim4t2t.plan(wide).height > plan.height
     assert cim4t2t.area_um2(wide) > cim4t2t.area_um2(loaded)
 
 
-def test_long_nmos_devices_that_do_not_fit_are_refused():
+def test_long_nmos_devices_grow_the_cell_instead_of_being_refused(drawn):
+    loaded, _, _ = drawn
     text = (ROOT / "sizes" / "cim4t2t.toml").read_text()
     long = sizes.parse(text.replace("mn1 = { w = 0.15, l = 0.13", "mn1 = { w = 0.15, l = 1.0"))
-    with pytest.raises(cim4t2t.LayoutError, match="device.mnm and device.mn1 are too long"):
-        cim4t2t.draw(long, kit.load("ihp-sg13g2"))
+    assert cim4t2t.area_um2(long) > cim4t2t.area_um2(loaded)
 
 
-def test_build_writes_the_cell_and_its_tile(tmp_path):
+@pytest.mark.parametrize("path", [ROOT / "sizes" / "cim4t2t.toml"] + SWEEP, ids=lambda path: path.stem)
+def test_the_smallest_drawable_plan_is_chosen(path):
+    loaded = sizes.load(path)
+    choices = cim4t2t._choices(loaded)
+    assert len(choices) >= 2
+    areas = [round(choice.width * (choice.height + cim4t2t.OVERHANG), 4) for choice in choices]
+    assert cim4t2t.area_um2(loaded) == min(areas)
+
+
+def test_build_writes_the_cell_its_tile_and_its_column(tmp_path):
     loaded = sizes.load(ROOT / "sizes" / "cim4t2t.toml")
-    plan = build.write(loaded, kit.load("ihp-sg13g2"), "cim4t2t", tmp_path)
+    plan = build.write(loaded, KIT, "cim4t2t", tmp_path)
     tile = gdstk.read_gds(tmp_path / "cim4t2t_tile3x3.gds")
     top = [cell for cell in tile.top_level()]
     assert [cell.name for cell in top] == ["cim4t2t_tile3x3"]
-    origins = sorted((round(ref.origin[0], 4), round(ref.origin[1], 4)) for ref in top[0].references)
-    expected = sorted((round(i * plan.width, 4), round(j * plan.height, 4)) for i in range(3) for j in range(3))
-    assert origins == expected
+    placed = sorted((round(ref.origin[0], 4), round(ref.origin[1], 4), ref.x_reflection) for ref in top[0].references)
+    # the middle row is mirrored, so the tile holds both row edges and every column edge
+    expected = sorted((round(i * plan.width, 4), round(y * plan.height, 4), flip)
+                      for i in range(3) for y, flip in ((0, False), (2, True), (2, False)))
+    assert placed == expected
+    for name in ("cim4t2t_column8", "cim4t2t_column8x2"):
+        column = gdstk.read_gds(tmp_path / f"{name}.gds")
+        assert [cell.name for cell in column.top_level()] == [name]
 
 
 def test_tile_labels_each_of_its_ports_once_in_the_top_cell(tmp_path):
     loaded = sizes.load(ROOT / "sizes" / "cim4t2t.toml")
-    plan = build.write(loaded, kit.load("ihp-sg13g2"), "cim4t2t", tmp_path)
+    plan = build.write(loaded, KIT, "cim4t2t", tmp_path)
     library = gdstk.read_gds(tmp_path / "cim4t2t_tile3x3.gds")
     top = [cell for cell in library.top_level()][0]
     cell = [cell for cell in library.cells if cell.name == "cim4t2t"][0]
@@ -88,6 +126,10 @@ def test_tile_labels_each_of_its_ports_once_in_the_top_cell(tmp_path):
     expected = (own["PL"].origin[0] + plan.width, own["PL"].origin[1] + 2 * plan.height)
     assert label.origin == pytest.approx(expected)
     assert (label.layer, label.texttype) == (own["PL"].layer, own["PL"].texttype)
+    # row 1 is mirrored about its top edge
+    label = [label for label in top.labels if label.text == "PL_1_2"][0]
+    expected = (own["PL"].origin[0] + 2 * plan.width, 2 * plan.height - own["PL"].origin[1])
+    assert label.origin == pytest.approx(expected)
 
 
 def _instances(text):
@@ -112,9 +154,50 @@ def test_tile_schematic_joins_rows_and_columns_as_abutment_does():
     assert header[1:] == ["cim4t2t_tile3x3"] + build.tile_ports()
 
 
+def test_column_schematic_puts_row_k_on_track_k():
+    text = build.column_schematic("cim4t2t")
+    assert "generated by elmsize build" in text.splitlines()[1]
+    instances = _instances(text)
+    assert sorted(instances) == [f"x_{row}" for row in range(8)]
+    by_port = {port: {name: nets[index] for name, nets in instances.items()}
+               for index, port in enumerate(build.PORTS)}
+    for row in range(8):
+        assert by_port["PL"][f"x_{row}"] == f"PL_{row}"
+        assert by_port["WL"][f"x_{row}"] == f"WL_{row}" and by_port["IN"][f"x_{row}"] == f"IN_{row}"
+    assert set(by_port["BL"].values()) == {"BL"} and set(by_port["BLB"].values()) == {"BLB"}
+    header = [line for line in text.splitlines() if line.startswith(".subckt")][0].split()
+    assert header[1:] == ["cim4t2t_column8"] + build.column_ports()
+    assert len(build.column_ports()) == 28
+
+
+def test_block_schematic_shares_rows_and_keeps_each_column_apart():
+    instances = _instances(build.block_schematic("cim4t2t"))
+    assert len(instances) == 16
+    by_port = {port: {name: nets[index] for name, nets in instances.items()}
+               for index, port in enumerate(build.PORTS)}
+    assert by_port["WL"]["x_5_0"] == by_port["WL"]["x_5_1"] == "WL_5"
+    assert by_port["BL"]["x_0_1"] == by_port["BL"]["x_7_1"] == "BL_1" != by_port["BL"]["x_0_0"]
+    assert by_port["PL"]["x_3_1"] == "PL_3_1" and len(set(by_port["PL"].values())) == 16
+    assert len(build.block_ports()) == 38
+
+
+def test_every_drawn_edge_is_on_the_grid(tmp_path):
+    loaded = sizes.load(ROOT / "sizes" / "cim4t2t.toml")
+    build.write(loaded, KIT, "cim4t2t", tmp_path)
+    for path in tmp_path.glob("*.gds"):
+        for cell in gdstk.read_gds(path).cells:
+            for polygon in cell.polygons:
+                for x, y in polygon.points:
+                    assert abs(x / 0.005 - round(x / 0.005)) < 1e-6 and abs(y / 0.005 - round(y / 0.005)) < 1e-6, (path.name, x, y)
+            for reference in cell.references:
+                assert all(abs(value / 0.005 - round(value / 0.005)) < 1e-6 for value in reference.origin)
+
+
 @pytest.mark.parametrize("config", ["cim.toml", "sweep.toml"])
-def test_signoff_configurations_list_the_tile_with_its_ports(config):
+def test_signoff_configurations_list_the_tile_and_the_columns_with_their_ports(config):
     data = tomllib.loads((ROOT / "signoff" / config).read_text())
-    tiles = [cell for cell in data["cell"] if cell["name"].endswith("_tile3x3")]
-    assert len(tiles) == 1
-    assert tiles[0]["ports"].split() == build.tile_ports()
+    for suffix, ports in (("_tile3x3", build.tile_ports()), ("_column8", build.column_ports()),
+                          ("_column8x2", build.block_ports())):
+        listed = [cell for cell in data["cell"] if cell["name"].endswith(suffix)]
+        assert len(listed) == 1
+        assert listed[0]["ports"].split() == ports

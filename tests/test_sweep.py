@@ -1,6 +1,6 @@
 """The generator sweep, judged by signoff: make sweep draws every sizing of
-tests/cases/sweep and runs signoff's drc and lvs on the cell and its 3x3
-tile. This test reads only the report.json of each run."""
+tests/cases/sweep and runs signoff's drc and lvs on the cell, its 3x3
+tile and its 8-row column. This test reads only the report.json of each run."""
 import json
 import os
 import subprocess
@@ -28,7 +28,7 @@ def reports():
 
 
 def test_every_case_is_in_the_sweep():
-    assert len(CASES) == 5
+    assert len(CASES) == 6
 
 
 @pytest.mark.signoff
@@ -36,10 +36,10 @@ def test_every_case_is_in_the_sweep():
     pytest.param(case, marks=pytest.mark.xfail(reason=MISSES[case], strict=True)) if case in MISSES else case
     for case in CASES
 ])
-def test_signoff_passes_drc_and_lvs_on_the_cell_and_its_tile(reports, case):
+def test_signoff_passes_drc_and_lvs_on_the_cell_its_tile_and_its_column(reports, case):
     report = json.loads(reports[case].read_text())
     assert report["verdict"] == "PARTIAL"
     for check in CHECKS:
         assert report["checks"][check]["status"] == "pass", (check, report["checks"][check]["items"])
         names = {item["name"] for item in report["checks"][check]["items"]}
-        assert {"cim4t2t", "cim4t2t_tile3x3"} <= names, check
+        assert {"cim4t2t", "cim4t2t_tile3x3", "cim4t2t_column8"} <= names, check

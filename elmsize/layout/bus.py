@@ -1,4 +1,4 @@
-import math
+import re
 from pathlib import Path
 
 import gdstk
@@ -9,7 +9,6 @@ from .cim4t2t import MX, bus_layers
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
-BUS_LAYERS = ("Metal4", "Metal5")
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -24,14 +23,6 @@ def track_layers(count):
 def _check_rows(rows):
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
         raise BusError(f"rows must be a positive whole number, not {rows!r}")
-
-
-def column(cell, plan, rows=8):
-    _check_rows(rows)
-    top = gdstk.Cell(f"{cell.name}_column{rows}")
-    for row in range(rows):
-        top.add(gdstk.Reference(cell, (0, row * plan.height)))
-    return top
 
 
 def _read(path):
@@ -72,27 +63,28 @@ def _extract(layout, top, kit):
     return extractor, regions
 
 
-def _product_lines(layout, top, plan, rows, kit, path):
+def _row_points(layout, top, rows, kit, path):
+    # the column labels row k's product line PL_k on the cell's Metal1 and on track k
     found = {}
     text_layer = layout.layer(*kit.layer("Metal1").text)
     for shape in top.shapes(text_layer).each():
-        if not shape.is_text() or shape.text_string != "PL":
+        if not shape.is_text() or not re.fullmatch(r"PL_\d+", shape.text_string):
             continue
-        text = shape.dtext
-        # a label on a row boundary would be ambiguous, so the tolerance only absorbs rounding
-        row = math.floor(text.y / plan.height + 1e-6)
+        row = int(shape.text_string[3:])
         if not 0 <= row < rows:
-            raise BusError(f"{path}: PL label at ({text.x:.3f}, {text.y:.3f}) lies outside the {rows} rows")
+            raise BusError(f"{path}: label {shape.text_string} names no row of {rows}")
         if row in found:
-            raise BusError(f"{path}: row {row} has more than one PL label")
-        found[row] = db.DPoint(text.x, text.y)
+            raise BusError(f"{path}: row {row} has more than one PL label on Metal1")
+        found[row] = db.DPoint(shape.dtext.x, shape.dtext.y)
     missing = [str(row) for row in range(rows) if row not in found]
     if missing:
         raise BusError(f"{path}: no PL label on Metal1 in row {', '.join(missing)}")
     return found
 
 
-def bottom_map(gds_path, top_name, plan, rows, kit=None):
+def track_map(gds_path, top_name, plan, rows, kit=None):
+    """which row's product line each bus track carries, read from the
+    connectivity of the drawn column"""
     _check_rows(rows)
     kit = kit or load("ihp-sg13g2")
     layout = _read(gds_path)
@@ -102,22 +94,21 @@ def bottom_map(gds_path, top_name, plan, rows, kit=None):
     top.flatten(True)
     extractor, regions = _extract(layout, top, kit)
 
-    # product line nets by row
     rows_of_net = {}
-    for row, point in _product_lines(layout, top, plan, rows, kit, gds_path).items():
+    for row, point in _row_points(layout, top, rows, kit, gds_path).items():
         net = extractor.probe_net(regions["Metal1"], point)
         if net is None:
             raise BusError(f"{gds_path}: PL label of row {row} sits on no Metal1")
         rows_of_net.setdefault(net.cluster_id, set()).add(row)
 
-    # bus positions at the bottom edge; a probe on a shape's edge counts as touching it
+    # each track probed at the top of the column, on its own layer
     found = {}
-    for position, x in enumerate(plan.bus_x):
-        nets = [extractor.probe_net(regions[name], db.DPoint(x, 0.0)) for name in BUS_LAYERS]
-        nets = [net for net in nets if net is not None]
-        if not nets:
-            raise BusError(f"{gds_path}: bus position {position} at x = {x:.3f} touches no metal at the bottom edge")
-        joined = sorted(set().union(*(rows_of_net.get(net.cluster_id, set()) for net in nets)))
+    y = rows * plan.height - MX / 2
+    for position, (x, layer) in enumerate(zip(plan.bus_x, track_layers(len(plan.bus_x)))):
+        net = extractor.probe_net(regions[layer], db.DPoint(x, y))
+        if net is None:
+            raise BusError(f"{gds_path}: bus position {position} at x = {x:.3f} has no {layer} at the top of the column")
+        joined = sorted(rows_of_net.get(net.cluster_id, set()))
         if len(joined) > 1:
             raise BusError(f"{gds_path}: bus position {position} joins the PL of rows {', '.join(map(str, joined))}")
         found[position] = joined[0] if joined else None

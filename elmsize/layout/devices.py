@@ -63,7 +63,7 @@ def strip_length(sequence, width, length):
     return 2 * end + (columns - 2) * mid + length * (len(sequence) // 2)
 
 
-def strip(drawing, sequence, x0, centre, width, length, extra=None):
+def strip(drawing, sequence, x0, centre, width, length, extra=None, margin=ACTIV_ENCLOSURE):
     # horizontal diffusion with vertical gates; sequence alternates diffusion and gate nets
     if len(sequence) % 2 == 0 or len(sequence) < 3:
         raise ValueError(f"strip sequence {sequence} must alternate diffusion, gate, diffusion")
@@ -83,7 +83,7 @@ def strip(drawing, sequence, x0, centre, width, length, extra=None):
             cx = right - ACTIV_ENCLOSURE - CONTACT / 2
         else:
             cx = (left + right) / 2
-        count = max(1, count_fit(tab, CONTACT, CONTACT_SPACE, ACTIV_ENCLOSURE))
+        count = max(1, count_fit(tab, CONTACT, CONTACT_SPACE, margin))
         ys = spread(centre, count, CONTACT_PITCH)
         for y in ys:
             drawing.centred("Cont", cx, y, CONTACT, CONTACT)

@@ -1,0 +1,15 @@
+variant = "4t2t"
+kit = "ihp-sg13g2"
+source = "every device at the kit's least width and length, the floor of the floor plan; written for the generator sweep test, not a design point"
+
+[device]
+mn1 = { w = 0.15, l = 0.13 }
+mn2 = { w = 0.15, l = 0.13 }
+mp1 = { w = 0.15, l = 0.13 }
+mp2 = { w = 0.15, l = 0.13 }
+mpm = { w = 0.15, l = 0.13 }
+mnm = { w = 0.15, l = 0.13 }
+mnr = { w = 0.15, l = 0.13 }
+
+[operation]
+read_offset_v = 0.50
