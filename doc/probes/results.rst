@@ -255,3 +255,38 @@ survives only by chance. A return after the word line writes every cell.
 After a write, the high node is above VDD at 8 ns, by as much as 307 mV at
 ss_1p08_m40. It rises there after the word line turns off. The other benches
 start the high node at VDD.
+
+Port loads of the extracted cell
+--------------------------------
+
+``port_loads.sp`` is the one deck here that runs the extracted cell instead of
+the plain schematic. It includes the netlist that
+``signoff extract signoff/cim.toml cim4t2t --to extracted`` writes, runs at
+tt_1p20_27 and takes each port's charge from a source ramped in 1 ns, divided
+by the step. It is run by hand with ``ngspice -b`` in a folder that holds the
+kit's ``.spiceinit``, because ``run.py`` sets up the plain schematic. On the
+layout of commit 4caba2b it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Bias
+     - Capacitance
+   * - BL
+     - 1.2 V to 1.0 V, WL and BLB at VDD
+     - 2.60 fF (stored 0), 2.57 fF (stored 1)
+   * - IN
+     - 0 V to 1.2 V, WL and bitlines at VDD, PL open
+     - 1.73 fF with W = 1 (PL follows), 1.15 fF with W = 0
+   * - WL
+     - 1.2 V to 0 V, bitlines at VDD, charge over 1.2 V
+     - 7.48 fF (stored 0), 7.49 fF (stored 1)
+
+A hand estimate of the BL port from the drawn geometry, with the kit's
+junction and Magic extraction coefficients and the gate overlap of the two
+access fingers, gave 2.41 fF, 7 % below the simulated figure of the layout
+before IN was moved to the bottom edge (2.58 fF). The word-line swing pulls
+both storage nodes to the same voltage, so the WL figure does not depend on
+the stored state. loads/cim4t2t.toml takes its bitline, IN and word-line loads
+from this table.
