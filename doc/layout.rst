@@ -98,8 +98,8 @@ Metal3 carries no vertical line, so a tap can land anywhere on the strap
 side edges, so the straps of two columns stay apart. IN runs along the bottom
 edge, away from the strap: on the Metal3 line next to the strap it coupled
 1.07 fF into a product line that only MNM holds when W = 0, and along the edge
-0.41 fF (extractions of the cell by ``signoff extract`` before and after the
-move). The Metal2 straps of VDD and VSS are placed by the generator in the
+0.41 fF (``signoff extract`` of the cell, in a working build before the move
+and at commit 4caba2b). The Metal2 straps of VDD and VSS are placed by the generator in the
 widest free windows between the bitlines and the via pads of PL, IN and the
 tie.
 
