@@ -130,7 +130,7 @@ def test_neighbouring_tracks_alternate_layers_in_the_column(drawn):
     cell, plan = drawn
     top = build.column(cell, plan, "cim4t2t_column8", KIT)
     layers = [_layer_at(top, x, 4 * plan.height) for x in plan.bus_x]
-    assert layers == bus.track_layers(8)
+    assert layers == cim4t2t.bus_layers(8)
     assert bus.layer_alternation(plan, layers) == []
     gaps = [round(right - left, 4) for left, right in zip(plan.bus_x, plan.bus_x[1:])]
     assert set(gaps) == {plan.pitch} and plan.pitch >= cim4t2t.BUS_MIN_PITCH

@@ -16,10 +16,6 @@ class BusError(ValueError):
     pass
 
 
-def track_layers(count):
-    return bus_layers(count)
-
-
 def _check_rows(rows):
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
         raise BusError(f"rows must be a positive whole number, not {rows!r}")
@@ -104,7 +100,7 @@ def track_map(gds_path, top_name, plan, rows, kit=None):
     # each track probed at the top of the column, on its own layer
     found = {}
     y = rows * plan.height - MX / 2
-    for position, (x, layer) in enumerate(zip(plan.bus_x, track_layers(len(plan.bus_x)))):
+    for position, (x, layer) in enumerate(zip(plan.bus_x, bus_layers(len(plan.bus_x)))):
         net = extractor.probe_net(regions[layer], db.DPoint(x, y))
         if net is None:
             raise BusError(f"{gds_path}: bus position {position} at x = {x:.3f} has no {layer} at the top of the column")
@@ -116,7 +112,7 @@ def track_map(gds_path, top_name, plan, rows, kit=None):
 
 
 def layer_alternation(plan, layers=None, width=MX):
-    layers = track_layers(len(plan.bus_x)) if layers is None else list(layers)
+    layers = bus_layers(len(plan.bus_x)) if layers is None else list(layers)
     if len(layers) != len(plan.bus_x):
         raise BusError(f"{len(layers)} layers given for {len(plan.bus_x)} bus positions")
     faults = []

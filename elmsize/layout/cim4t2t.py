@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from .devices import CONTACT, TAB, column_lengths, strip, strip_length
+from .devices import ACTIV_ENCLOSURE, CONTACT, TAB, column_lengths, strip
 from .draw import Drawing, snap
 
 # kit rules used by the floor plan
@@ -200,7 +200,7 @@ class _Layout:
         self.mnm = strip(d, ["PL", "QB", "VSS"], g_mpm.x0 - column_lengths(mnm.w)[1], self.n_centre, mnm.w, mnm.l)
         self.mn1 = strip(d, ["VSS", "QB", "Q"], self.mnm.x1 + ACTIV_SPACE, self.n_centre, mn1.w, mn1.l)
         q_right = self.mp1.columns[-1].x
-        first = 0.07 + CONTACT / 2
+        first = ACTIV_ENCLOSURE + CONTACT / 2
         x_mn2 = max(self.mn1.x1 + ACTIV_SPACE, q_right + M1 + M1_SPACE - first)
         self.mn2 = strip(d, ["QB", "Q", "VSS"], x_mn2, self.n_centre, mn2.w, mn2.l, extra={0: 0.16})
         right = max(right, self.mn2.x1 + EDGE_HALF_SPACE)
@@ -297,13 +297,6 @@ def plan(sizes):
 
 def area_um2(sizes):
     return plan(sizes).area
-
-
-def via_stack(d, x, y, lower, upper):
-    layers = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    vias = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
-    for index in range(layers.index(lower), layers.index(upper)):
-        d.centred(vias[layers[index]], x, y, VIA, VIA)
 
 
 def draw(sizes, kit, name="cim4t2t"):

@@ -57,12 +57,6 @@ def column_lengths(width):
     return dogbone, ACTIV_ENCLOSURE + CONTACT + gap, gap + CONTACT + gap
 
 
-def strip_length(sequence, width, length):
-    _, end, mid = column_lengths(width)
-    columns = len(sequence[0::2])
-    return 2 * end + (columns - 2) * mid + length * (len(sequence) // 2)
-
-
 def strip(drawing, sequence, x0, centre, width, length, extra=None, margin=ACTIV_ENCLOSURE):
     # horizontal diffusion with vertical gates; sequence alternates diffusion and gate nets
     if len(sequence) % 2 == 0 or len(sequence) < 3:
