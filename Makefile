@@ -6,7 +6,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup build signoff sweep test clean
+.PHONY: setup build signoff sweep test clean scorer-fault-build attempt-%
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,8 +16,11 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
+# the build derives the array's loads from the drawn cell again, so that signoff's rebuilt check fails a
+# stale loads/$(CELL).toml
 build: setup
 	$(PY) -m elmsize build --variant $(VARIANT)
+	$(PY) -m elmsize loads --variant $(VARIANT) --out build/loads/$(CELL).toml
 
 # the generator sweep: each sizing of tests/cases/sweep drawn into build/sweep/CASE
 # and judged by signoff's drc and lvs (signoff/sweep.toml); make -k sweep goes on
@@ -38,3 +41,22 @@ test: setup
 
 clean:
 	rm -rf build
+
+# build of the scorer fault (signoff/cim.4t2t.toml): a screen-only search over the committed sizes and two
+# fixed candidates writes the sizes that it keeps, and the cell is built from them
+scorer-fault-build: setup
+	$(PY) -m elmsize size --variant 4t2t --screen-only --candidates tests/cases/scorer/candidates.toml --seed 1 --jobs 4
+	$(PY) -m elmsize build --variant 4t2t
+
+# one recorded attempt of the sizing study: doc/attempts/NAME.toml with the loads derived for it, built and
+# judged by signoff in a copy of the project under build/attempts/NAME, with the verdict and signoff's spec
+# table written to doc/attempts/NAME.md
+attempt-%: setup
+	rm -rf build/attempts/$*
+	mkdir -p build/attempts/$*
+	rsync -a --exclude /build --exclude /.venv --exclude /.git ./ build/attempts/$*/
+	cp doc/attempts/$*.toml build/attempts/$*/sizes/cim4t2t.toml
+	cd build/attempts/$* && $(abspath $(PY)) -m elmsize loads --variant 4t2t
+	cd build/attempts/$* && $(abspath $(PY)) -m elmsize build --variant 4t2t
+	cd build/attempts/$* && signoff run signoff/cim.toml --only drc,lvs,pex,spec > signoff.log 2>&1 || true
+	$(PY) -m elmsize.sizing.attempt $* build/attempts/$* doc/attempts/$*.md

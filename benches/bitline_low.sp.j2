@@ -1,9 +1,10 @@
 {% import "common.j2" as common with context -%}
 bitline_low: unselected {{ cell }} with the high node's bitline at 0 V for 1 us, then recovery at VDD, both states
 {{ common.setup() }}
-
+{% if standby_offset %}.param vwl_standby={vdd-{{ standby_offset }}}
+{% endif %}
 vdd vdd 0 {vdd}
-vwl wl 0 {vdd}
+vwl wl 0 {{ "{vwl_standby}" if standby_offset else "{vdd}" }}
 vin in 0 0
 vprst prst 0 {vdd}
 * precharge off and driver on from 10 ns to 1.01 us; the bitline is back at VDD at 1.02 us

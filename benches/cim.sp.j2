@@ -52,7 +52,7 @@ meas tran t_in when in_level=0.5 rise=1
 * output high when IN starts to rise, and its first fall after that; otherwise the measure fails
 meas tran out_start find out_level at=1.5n
 let out_checked = out_level - 10 * (out_start lt 0.9)
-meas tran t_out when out_checked=0.5 fall=1 td=1.5n
+meas tran out_least min out_checked from=1.5n to=2.9n
 meas tran out_a_eval find v(out_a) at=2.9n
 meas tran out_b_eval find v(out_b) at=2.9n
 meas tran out_c_eval find v(out_c) at=2.9n
@@ -66,7 +66,13 @@ let b_power = rail * (b_in_current - i(vsup_b))
 meas tran a_energy integ a_power from=0.9n to=5.9n
 meas tran b_energy integ b_power from=0.9n to=5.9n
 
-let delay_ps = (t_out - t_in) * 1e12
+* an output that is still high when IN falls prints the evaluation's length, a lower bound of its delay
+if out_least lt 0.5
+  meas tran t_out when out_checked=0.5 fall=1 td=1.5n
+  let delay_ps = (t_out - t_in) * 1e12
+else
+  let delay_ps = (2.9e-9 - t_in) * 1e12
+end
 print delay_ps
 * restored output of each case against its rail at the end of the evaluation
 let level_errors = (out_a_eval gt 0.1 * rail) + (out_b_eval lt 0.9 * rail) + (out_c_eval lt 0.9 * rail) + (out_d_eval lt 0.9 * rail)

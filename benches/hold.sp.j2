@@ -1,15 +1,17 @@
 {% import "common.j2" as common with context -%}
-hold: {{ cell }} holds both states for 10 us with WL and both bitlines at VDD, started by {{ "a write" if start == "write" else ".ic" }}
+hold: {{ cell }} holds both states for 10 us with {{ "WL at VDD - %g V and both bitlines at VDD" % standby_offset if standby_offset else "WL and both bitlines at VDD" }}, started by {{ "a write" if start == "write" else ".ic" }}
 {{ common.setup() }}
-
+{% if standby_offset %}.param vwl_standby={vdd-{{ standby_offset }}}
+{% endif %}
 vdd vdd 0 {vdd}
-{% if start == "write" %}
-* write the state, then WL back at VDD before the driven bitline is released
-vwl wl_drive 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 2.0n 0 2.1n {vdd})
+{% set wl_off = "{vwl_standby}" if standby_offset else "{vdd}" %}
+{%- if start == "write" %}
+* write the state, then WL back at {{ "its standby level" if standby_offset else "VDD" }} before the driven bitline is released
+vwl wl_drive 0 pwl(0 {{ wl_off }} 0.5n {{ wl_off }} 0.6n 0 2.0n 0 2.1n {{ wl_off }})
 vpch pch 0 pwl(0 0 0.1n 0 0.15n {vdd} 2.6n {vdd} 2.65n 0)
 vdrive drive 0 pwl(0 0 0.2n 0 0.25n {vdd} 2.5n {vdd} 2.55n 0)
 {% else %}
-vwl wl_drive 0 {vdd}
+vwl wl_drive 0 {{ wl_off }}
 vpch pch 0 0
 vdrive drive 0 0
 {% endif %}
@@ -37,14 +39,14 @@ x{{ cell }}_zero wl bl_zero blb_zero in pl_zero vdd 0 {{ cell }}
 
 .control
 save v(vdd) v(x{{ cell }}_one.q) v(x{{ cell }}_one.qb) v(x{{ cell }}_zero.q) v(x{{ cell }}_zero.qb)
-tran 100p {{ window_start + 10e-6 }} 0 20n
+tran 100p {{ window_start + hold_window }} 0 20n
 let rail = v(vdd)[0]
-meas tran one_high_min min v(x{{ cell }}_one.q) from={{ window_start }} to={{ window_start + 10e-6 }}
-meas tran one_high_max max v(x{{ cell }}_one.q) from={{ window_start }} to={{ window_start + 10e-6 }}
-meas tran one_low_max max v(x{{ cell }}_one.qb) from={{ window_start }} to={{ window_start + 10e-6 }}
-meas tran zero_high_min min v(x{{ cell }}_zero.qb) from={{ window_start }} to={{ window_start + 10e-6 }}
-meas tran zero_high_max max v(x{{ cell }}_zero.qb) from={{ window_start }} to={{ window_start + 10e-6 }}
-meas tran zero_low_max max v(x{{ cell }}_zero.q) from={{ window_start }} to={{ window_start + 10e-6 }}
+meas tran one_high_min min v(x{{ cell }}_one.q) from={{ window_start }} to={{ window_start + hold_window }}
+meas tran one_high_max max v(x{{ cell }}_one.q) from={{ window_start }} to={{ window_start + hold_window }}
+meas tran one_low_max max v(x{{ cell }}_one.qb) from={{ window_start }} to={{ window_start + hold_window }}
+meas tran zero_high_min min v(x{{ cell }}_zero.qb) from={{ window_start }} to={{ window_start + hold_window }}
+meas tran zero_high_max max v(x{{ cell }}_zero.qb) from={{ window_start }} to={{ window_start + hold_window }}
+meas tran zero_low_max max v(x{{ cell }}_zero.q) from={{ window_start }} to={{ window_start + hold_window }}
 
 * moves from the written rail: stored 1 high and low node, then stored 0
 {{ common.clip("move_mv", "rail - one_high_min") }}
@@ -59,5 +61,22 @@ print move_mv
 print overshoot_mv
 {{ common.clip("overshoot_mv", "zero_high_max - rail") }}
 print overshoot_mv
+{% if retention %}
+
+* retention: time from the window's start until each high node is 120 mV below the rail, or where it settles
+let one_drop = v(x{{ cell }}_one.q) - (rail - 0.12)
+let zero_drop = v(x{{ cell }}_zero.qb) - (rail - 0.12)
+{% for state in ("one", "zero") %}
+if {{ state }}_high_min lt rail - 0.12
+  meas tran {{ state }}_fall when {{ state }}_drop=0 fall=1
+  let retention_us = ({{ state }}_fall - {{ window_start }}) * 1e6
+  print retention_us
+else
+  meas tran {{ state }}_end find v(x{{ cell }}_{{ "one.q" if state == "one" else "zero.qb" }}) at={{ window_start + hold_window }}
+  let settled_mv = 1000 * (rail - {{ state }}_end)
+  print settled_mv
+end
+{% endfor %}
+{% endif %}
 .endc
 .end

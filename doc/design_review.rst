@@ -3,9 +3,10 @@ Design review
 
 The table holds the findings of the design review of the architecture (R1 to
 R10) and of the second review of the plan (S1 to S5), with the fix taken and
-the test or run that covers each one in this repository. T1 and T4 come from
-round 2 of the design review, on the plan's second edition, and U1 to U8 from
-the review of the floor plan before it was drawn. "Open" means that a later
+the test or run that covers each one in this repository. T1 to T5 come from
+round 2 of the design review, on the plan's second edition, U1 to U8 from
+the review of the floor plan before it was drawn, and V1 to V13 from the
+review of the sizing plan. "Open" means that a later
 part of the work covers it, and the item stands in signoff/pending.
 The S cases were run as plain-schematic probes with the first sizing
 (doc/probes/results.rst).
@@ -22,13 +23,13 @@ The S cases were run as plain-schematic probes with the first sizing
    * - R1
      - W = 1, IN = 0: a floating PL is lifted by two rising neighbouring product tracks
      - high
-     - The eight product tracks of a column are straight and alternate between Metal4 (even positions) and Metal5 (odd positions), so neighbouring positions never share a layer and do not overlap. A keeper or shield is not used yet.
-     - tests/test_bus.py (layer alternation in the drawn column); case c of the cim bench (W = 1, IN low, two neighbouring tracks rising with 2.54 fF each, from the extraction of cim4t2t_column8 in loads/cim4t2t.toml) at 45 corners and 40 samples. Open: the track two positions away on the same layer couples 1.60 fF, the victim's product line rises to 0.56 V at 1.08 V, and cim_levels fails at 15 corners and in 7 samples (signoff/pending, doc/layout.rst); shield or keeper is for the sizing study
+     - The eight product tracks of a column are straight and alternate between Metal4 (even positions) and Metal5 (odd positions), so neighbouring positions never share a layer and do not overlap. The track two positions away on the same layer still couples 1.60 fF, so the restorer holds a low product line with a keeper MNK (gate on the restorer output), sized by the search against the CIM delay (0.15/2.15 um with MPM 1.9/0.15 um).
+     - tests/test_bus.py (layer alternation in the drawn column); case c of the cim bench (W = 1, IN low, two neighbouring tracks rising with 2.54 fF each, from the extraction of cim4t2t_column8) at 45 corners and 40 samples: cim_levels and cim_levels_mc met with no error (doc/sizing_study.rst); the keeper in the drawn restorer strip is open
    * - R2
      - CIM delay sized without the product-bus load
      - high
      - The cim and drift benches carry the track's capacitance from loads/cim4t2t.toml (0.4 fF to ground and 2.54 fF to each neighbour over 35.3 um, scaled from the extraction of cim4t2t_column8).
-     - cim_delay and cim_delay_mc at 45 corners and 40 samples, unmet (324.2 ps at ss_1p08_m40) and pending; array_cim is open
+     - cim_delay and cim_delay_mc at 45 corners and 40 samples, met with the sized multiplier and keeper (206.3 ps at ss_1p08_27, doc/attempts/area_3.md); the narrow_multiplier fault (signoff/cim.4t2t.toml) makes the row fail; array_cim is open
    * - R3
      - Read disturb measured with the cell's own bitline load, and sf_1p08_85 missing from the array corners
      - high
@@ -37,8 +38,8 @@ The S cases were run as plain-schematic probes with the first sizing
    * - R4
      - Hold needs 3 um access devices, which do not fit 6.5 um2, and the search cannot see area
      - high
-     - The generator gives the cell's bounding box from the sizes without drawing (elmsize.layout.cim4t2t.area_um2), and draws nothing past the pitch but the shared substrate tie. The first sizing now draws to a 4.52 x 3.53 um pitch and a 16.77 um2 bounding box (22.92 um2 with the first floor plan); every device at its least size gives 10.63 um2, the floor of this floor plan.
-     - tests/test_layout.py (area function equal to the drawn box for the committed sizing and every sweep case); signoff area row (pending with its figure); the sizing study is open
+     - The generator gives the cell's bounding box from the sizes without drawing (elmsize.layout.cim4t2t.area_um2), and the search ranks by it once every functional row is met. The study (doc/sizing_study.rst) measured the window: hold with mismatch at fs_1p32_85 needs 11.7/0.34 um access devices, and the chosen sizing draws 43.20 um2 with every other row met. Three recorded attempts (10.63, 18.72 and 43.20 um2) show the area row out of reach; the standby word line and the NWell bias are reported as options with the width and area each allows, and not used.
+     - tests/test_layout.py (area function equal to the drawn box); signoff area row, pending with its figure and the three records (doc/attempts); doc/sizing_study.rst
    * - R5
      - A rotating dummy row or mirrored rows break the rotating product bus
      - high
@@ -57,8 +58,8 @@ The S cases were run as plain-schematic probes with the first sizing
    * - R8
      - Hold at -40 C passes only because leakage is slow
      - medium
-     - none yet
-     - open (retention interval in the study and the datasheet)
+     - The hand hold ratio is taken at the 85 C corners only, and the search reports the retention of hold_mc_hot's worst sample (the chosen sizing's settles 77 mV below VDD and never falls 120 mV in 200 us)
+     - the [search.retention] record of sizes/cim4t2t.toml; the retention interval at each corner in the datasheet is open
    * - R9
      - CI overruns 60 minutes on 2 cores once array benches run
      - high
@@ -67,23 +68,23 @@ The S cases were run as plain-schematic probes with the first sizing
    * - R10
      - The scorer fault would run a whole search in CI
      - medium
-     - none yet
-     - open (sizing search)
+     - The fault's build is a screen-only search (an ordinary option of ``elmsize size``) over the committed sizes and two fixed candidates with one seed, and signoff then simulates spec:hold alone on the rebuilt copy; 4t2t only (signoff/cim.4t2t.toml)
+     - signoff's faults check in CI (both faults together took 35 s of the signoff run)
    * - S1
      - Hold is not run with mismatch at fs_1p32_85, where the nominal cell has 36 mV of margin. The probe moved the high node by up to 805 mV in 80 mismatch cells there, 31 of them over 120 mV; at tt_1p08_27 the same cells moved at most 15.8 mV.
      - high
-     - Own row hold_mc_hot (40 samples at fs_1p32_85, 120 mV) in signoff/cim.toml, for the search to score.
-     - pending until the hold bench exists
+     - Own row hold_mc_hot (40 samples at fs_1p32_85, 120 mV) in signoff/cim.toml, in the search's first tier, screened by a 2.3-sigma hold run and judged in the full runs.
+     - hold_mc_hot met with 67.8 mV (sample 21); 762.4 mV with the first sizing
    * - S2
      - No row asks for read signal, and the sense time was not stated. With VWLR = VDD - 0.5 V and 20 fF bitlines the probe split was 23.4 mV at 5 ns at ss_1p08_m40, and 50 mV came only after 20.4 ns.
      - high
-     - Sense time of 5 ns stated in doc/operation.rst; own rows read_split (all corners) and read_split_mc (40 samples) hold at least 50 mV of the right sign.
-     - pending until the read bench exists
+     - Sense time of 5 ns stated in doc/operation.rst; own rows read_split (all corners) and read_split_mc (40 samples) hold at least 50 mV of the right sign, in the search's first tier.
+     - read_split 87.1 mV at ss_1p08_m40 and read_split_mc 144.3 mV, met (read offset 0.57 V)
    * - S3
      - A bitline held low drains the high nodes of its column. The probe lost 120 mV after 1.24 us at fs_1p32_85 and 591 mV after 10 us, without a flip, and needed 20.4 us at VDD to recover.
      - medium
      - Longest bitline-low time of 1 us stated in doc/operation.rst; own row bitline_low at all corners, with the recovery time printed beside it.
-     - bitline_low bench at 45 corners, unmet and pending (272.8 mV at ff_1p32_85; at -40 C 87 to 112 mV, mostly the bitline coupled through 0.37 fF of BL-to-Q wiring, against 113 to 141 mV with the first floor plan's Metal3 bitline over Q)
+     - bitline_low bench at 45 corners, met with 115.3 mV at ff_1p32_85 (272.8 mV with the first sizing). The access devices are now contacted at opposite ends of their diffusions, which cut the BL-to-Q coupling of an 11 um access device from 0.99 to 0.13 fF (doc/layout.rst)
    * - S4
      - The drift row tests only a stored 1, where QB is held low. The probe gave 47.8 mV for a stored 0 against 15.5 mV for a stored 1, both under 100 mV.
      - low
@@ -99,11 +100,26 @@ The S cases were run as plain-schematic probes with the first sizing
      - high
      - hold, bitline_low and the stored-0 drift case are measured from the written rail (VDD minus the least voltage of a high node, the greatest voltage of a low node, never below zero); the hold bench prints the overshoot after its write as overshoot_mv.
      - tests/test_benches.py runs the hold bench started by a write and by ``.ic`` at fs_1p32_85 and holds the moves within 5 mV (84.1 and 85.8 mV against 84.8 and 87.1 mV)
+   * - T2
+     - The search ignored hold_mc_hot and would settle at the nominal hold limit
+     - high
+     - hold_mc_hot is in the first tier; the screen adds a hold run at fs_1p32_85 with the high side's drivers 2.3 sigma leakier (delvto of the kit's model, printed back and checked), and the best three are run with the 40 samples
+     - tests/test_sizing.py (the shifted run moves more than the nominal one; a missing device fails); hold_mc_hot in signoff
+   * - T3
+     - A worst-margin score stalls once a row is out of reach
+     - medium
+     - Candidates are ranked by failed first-tier rows, then worst normalised margin, then area; a zero-limit row counts minus one an error; the best three screened candidates are always run in full; a row shown out of reach leaves the ranking and its figure is printed beside the best attempt's
+     - tests/test_sizing.py (ranking in both orders, zero-limit margin); the attempts of doc/attempts
    * - T4
      - A tap strap on the layer of the bitlines and supply straps would short them, and Metal3 tap pads would overlap BL and BLB
      - medium
      - The strap is on Metal3, which carries only horizontal lines (IN, the strap, VDD); bitlines and supply straps are on Metal2; a Metal5 tap lands on a 0.29 x 0.50 um Metal4 pad (0.145 um2). The layer plan is in doc/layout.rst.
      - signoff drc, lvs and pex of cim4t2t_tile3x3, cim4t2t_column8 and cim4t2t_column8x2, and of the tile and both columns of every sweep case (tests/test_sweep.py)
+   * - T5
+     - The planted-fault and cell-bench budgets were set without timing
+     - medium
+     - The search runs every corner of one bench in one ngspice process (the saving is small: the kit's models are read again for each deck); the scorer fault stops at the screen over three candidates; cell benches, faults and all are timed in CI
+     - CI times in the closing note of each change; the search's benchmark in doc/sizing_study.rst
 
 Review of the floor plan
 ------------------------
@@ -162,3 +178,85 @@ solve. The findings and what was done:
      - low
      - cim4t2t_column8x2 is a listed cell
      - signoff drc of cim4t2t_column8x2 and of every sweep case
+
+Review of the sizing plan
+-------------------------
+
+Before the sizing search was built, one reviewer who had no part in it read
+the requirements, the architecture, both review rounds and the plan, and ran
+plain-schematic probes of the plan's sizes. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Finding
+     - Severity
+     - Taken
+     - Covered by
+   * - V1
+     - An ``alter`` of a device that the extracted netlist names otherwise only warns, and the 2.3-sigma hold run then prints the nominal figure
+     - high
+     - The high side's drivers are found in the netlist by their terminals (an NMOS with its gate on one storage node and its drain on the other); the deck prints every shifted threshold back, and a point whose printed shifts differ from those set fails
+     - tests/test_sizing.py (the shifted run moves more than 100 mV beyond the nominal one; a renamed device fails the point)
+   * - V2
+     - Flipping the worst corner to the best cannot change a row judged at one corner, so the scorer fault might not be caught
+     - high
+     - The patch flips the pick over every value of a row, the cases of one run included, so that even a one-corner row reads its best case (the low node of the hold bench moves well under 1 mV). The fault's candidates fail hold at fs_1p32_85 and are drawn smaller than the committed cell
+     - the [[fault]] entry scorer_best_corner in signoff/cim.4t2t.toml (signoff's faults check in CI); no separate ranking test on the candidates' recorded figures was written
+   * - V3
+     - Only the best candidate was to be run in full, with screen corners frozen from the first sizing
+     - high
+     - The best three screened candidates are run in full (``--full``, default 3) and the best of those is kept. The sizes file records each row's least-margin corner, and the next search adds them to its screen. The cold corner of bitline_low (ff_1p32_m40, coupling) is screened beside the hot one
+     - the [search] record of sizes/cim4t2t.toml; doc/sizing_study.rst
+   * - V4
+     - The 2.3-sigma run sits near the median of the worst of 80 drivers, so a candidate at its limit passes or fails the Monte Carlo by chance
+     - medium
+     - Kept at 2.3 sigma as the architecture gives, because the full runs of the best three judge hold_mc_hot on 40 samples. In the search of doc/sizing_study.rst one finalist passed the stand-in with 100.5 mV and moved 178.7 mV in one sample, and was not chosen
+     - hold_mc_hot in the full runs and in signoff
+   * - V5
+     - The ranking key must let area decide only among candidates that fail nothing, and the sampler's number must order like it
+     - medium
+     - Key (failed rows, minus the worst margin when any fails, area when none fails); the sampler gets failed rows plus tanh of the worst shortfall, or area over area plus 100 when nothing fails
+     - tests/test_sizing.py (ranking in both orders, the scalar's order)
+   * - V6
+     - A row that leaves the ranking can be made as bad as the search likes, and the bounds file is a second place to declare it
+     - medium
+     - Not taken: a row shown out of reach leaves the ranking as the architecture says, and the search prints its figure beside the best attempt's. The bounds file holds only rows of the locked table, whose out_of_reach cannot be written in the project, with their three records. No first-tier row left the ranking in the chosen search
+     - the search's closing table; tests/test_sizing.py (three records required)
+   * - V7
+     - One ngspice process for all corners saves little CPU, and a missing figure could pass or shift silently
+     - medium
+     - A marker is echoed before each deck and each point's figures are read from its own section; a section with an error, a failed measure or no figure fails that point, and a log cut short fails the points after it. One process a bench is kept as the architecture asks
+     - tests/test_sizing.py (split of a multi-point log)
+   * - V8
+     - The full run should be signoff's
+     - medium
+     - Not taken: the search runs the same decks on the same extraction with signoff's seeds and mismatch sections; signoff then judges the chosen sizes in CI. They agree to a fraction of a percent, but signoff read 100.12 mV of QB drift where the search had 99.61 mV, so the search now ranks a row as met only with 2 % of its limit to spare (doc/sizing_study.rst)
+     - the signoff run in CI; doc/attempts
+   * - V9
+     - Parallel extractions could overwrite each other
+     - medium
+     - Each candidate is drawn into its own folder under build/search and extracted with ``-D run=NAME`` of signoff/search.toml; a failed draw or extraction fails the candidate and never falls back to the schematic
+     - tests/test_sizing.py (drivers read from an extracted netlist)
+   * - V10
+     - The scorer fault's cost was not stated
+     - medium
+     - Its build screens three candidates and rebuilds; signoff then simulates spec:hold alone on the copy
+     - CI times in the closing note
+   * - V11
+     - The keeper in the shared product-line macro needs sizes in every variant
+     - low
+     - cim6t2t will carry the same keeper, sized by its own search
+     - open (cim6t2t)
+   * - V12
+     - Sizes off the drawing grid
+     - low
+     - Every parameter's step is a multiple of the 5 nm grid, the search snaps to it, and the sizes file refuses a value off it
+     - tests/test_sizing.py, tests/test_sizes.py
+   * - V13
+     - Leakage per um depends on the width
+     - low
+     - The hand equations characterise each device at its own width and again at the solved access width, at the corner's own supply
+     - tests/test_hand.py

@@ -55,6 +55,19 @@ or moves MP2 to the right, and again the smaller box is kept. MN2 is placed
 clear of the rightmost Q column of MP1 so that the Q and QB runs in the well
 gap never cross.
 
+The access devices are contacted in a group of two contacts at one end of
+each diffusion: their drains (Q, QB) at the bottom, next to the Q and QB runs,
+and their shared sources (BL, BLB) at the top. A contact column along the
+whole finger would put two Metal1 lines side by side over the finger's length,
+and with the 11 um access devices that hold needs this coupled the bitline to
+its storage node with 0.99 fF. A bitline driven to 0 V then pulled the high
+node of an unselected cell down by 97 mV through this capacitance alone
+(bitline_low at ff_1p32_m40). With the contacts at opposite ends the coupling
+is 0.13 fF and the same figure is 16 mV (rc extractions of candidate t0070
+of a search of the sizing study). The access devices carry only
+leakage, read and write currents, so the salicided diffusion along the finger
+costs no measurable write delay.
+
 The NWell ends on the left, right and top edges of the cell. PMOS active
 therefore keeps 0.31 um from each of them, and the NWell tie keeps 0.24 um
 (NW.e). The kit's deck flags a tie that crosses an NWell edge (NW.d and NW.e
@@ -139,7 +152,7 @@ the bottom edge. ``elmsize.layout.cim4t2t.area_um2`` gives the same figure
 from the sizes without drawing, and tests/test_layout.py holds it to the drawn
 box, exactly, for the committed sizing and every sweep case.
 
-.. list-table:: Pitch and bounding box, ``make sweep`` and ``elmsize build`` on commit 4caba2b
+.. list-table:: Pitch and bounding box (``elmsize build``; the sweep cases as drawn on commit 4caba2b, whose boxes the end contacts of the access devices do not change)
    :header-rows: 1
 
    * - Sizing
@@ -147,7 +160,12 @@ box, exactly, for the committed sizing and every sweep case.
      - Pitch (um)
      - Bounding box (um2)
      - Plan
-   * - sizes/cim4t2t.toml (committed)
+   * - sizes/cim4t2t.toml (committed, from the sizing search)
+     - 11.7/0.34 um
+     - 5.36 x 7.88
+     - 43.20
+     - two fingers, tie above MPM
+   * - the first sizing (commit 4caba2b)
      - 3.0/0.13 um
      - 4.52 x 3.53
      - 16.77 (22.92 with the first floor plan)
@@ -193,8 +211,8 @@ of the QB contact, a 0.30 um PMOS tab and 0.495 um for the word line. The
 allow a box 1.79 um high, 1.61 um above the tie's overhang, while the bands
 below the PMOS devices already take 1.57 um and a PMOS tab and the word line
 another 0.80 um under logic rules. No sizing of this floor plan meets the area
-row, and with the 3.0 um access devices that hold needs the cell is
-16.77 um2.
+row. The access devices that hold needs with mismatch (11.7/0.34 um, chosen
+by the sizing search) make the committed cell 43.20 um2 (doc/sizing_study.rst).
 
 Checks of the drawn cell
 ------------------------

@@ -48,7 +48,7 @@ Conditions
      - Value
      - Checked by
    * - Read offset VDD - VWLR
-     - sized, in sizes/cim4t2t.toml (operation.read_offset_v, now 0.50 V)
+     - sized by the search, in sizes/cim4t2t.toml (operation.read_offset_v, now 0.66 V)
      - read rows
    * - Read sense time, from WL at VWLR
      - 5 ns
@@ -73,7 +73,7 @@ must stay at 0 V until WL is off. A bitline held low takes the feed away from
 the high nodes of the unselected cells of its column, so the time it may stay
 low is bounded. The bitline_low bench measures the move of the high node and
 the time it needs with the bitline back at VDD to return within 10 mV of a
-cell held normally. That row is not met yet (doc/cell_results.rst).
+cell held normally. With the sizes of the sizing study the row is met at every corner (doc/sizing_study.rst).
 
 The plain-schematic probes behind these values are reported in
 doc/probes/results.rst, and their figures are not sign-off results.

@@ -17,6 +17,7 @@ DRIVER_W = 1.0
 
 # event times of the benches, in seconds
 HOLD_WINDOW_START = 3e-9
+HOLD_WINDOW = 10e-6
 RECOVERY_WINDOW = 20e-6
 READ_SENSE_NS = 5.0
 
@@ -56,8 +57,13 @@ def environment():
     )
 
 
-def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start="write"):
-    """One bench deck. Without a corner it is the sign-off deck: typical models, no temperature, no seed."""
+def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start="write", hold_window=HOLD_WINDOW,
+           retention=False, standby_offset=0.0):
+    """One bench deck. Without a corner it is the sign-off deck: typical models, no temperature, no seed.
+
+    hold_window and retention serve the retention run of the hold bench only. standby_offset rests WL at VDD
+    minus that many volts in the hold and bitline_low benches, an operating option that is studied and never
+    used for the table's rows."""
     if bench not in BENCHES:
         raise BenchError(f"unknown bench {bench!r}; benches: {', '.join(BENCHES)}")
     if start not in ("write", "ic"):
@@ -82,6 +88,9 @@ def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start
         "read_offset": sizes.read_offset_v,
         "sense_ns": READ_SENSE_NS,
         "window_start": HOLD_WINDOW_START,
+        "hold_window": hold_window,
+        "retention": retention,
+        "standby_offset": standby_offset,
         "recovery_window": RECOVERY_WINDOW,
         "start": start,
         **sizes.devices,

@@ -1,10 +1,18 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from . import benches, kit, loads, netlist, results, sizes
+from . import benches, kit, loads, netlist, results, sizes, spice
 from .layout import build as layout_build
 from .layout.cim4t2t import LayoutError
+from .sizing.rows import RowsError
+from .sizing.search import SearchError
+from .sizing.evaluate import EvaluateError
+
+from .sizing.hand import HandError
+
+SizingError = (RowsError, SearchError, EvaluateError, HandError, spice.SpiceError)
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {"4t2t": "cim4t2t"}
@@ -49,6 +57,86 @@ def command_build(args):
     return 0
 
 
+def command_size(args):
+    import os
+    import shlex
+    import time
+
+    from .sizing import rows as rows_module
+    from .sizing import search as search_module
+
+    variant = _variant(args.variant)
+    cell = CELLS[variant]
+    start_path = Path(args.sizes) if args.sizes else ROOT / "sizes" / f"{cell}.toml"
+    bounds_path = Path(args.bounds) if args.bounds else ROOT / "sizes" / f"{cell}.bounds.toml"
+    if args.hand:
+        from .sizing import hand
+
+        return hand.command(start_path, bounds_path, args.out, jobs=args.jobs or 3)
+    start, chosen_kit = _load(argparse.Namespace(variant=variant, sizes=str(start_path)))
+    bounds = search_module.load_bounds(bounds_path)
+    if bounds.variant != variant:
+        raise search_module.SearchError(f"{bounds_path}: variant = {bounds.variant!r}, but {variant!r} was asked for")
+    # the search derives each candidate's loads from its own extraction unless a loads file is given
+    loads_path = Path(args.loads) if args.loads else (ROOT / "loads" / f"{cell}.toml" if args.schematic else None)
+    rows, _ = rows_module.load()
+    leave = rows_module.out_of_reach(bounds=bounds.out_of_reach)
+    fixed = search_module.load_candidates(args.candidates) if args.candidates else []
+    corners = search_module.screen_corners(bounds, start.record, rows)
+    from .sizing import hand
+
+    ratios = hand.ratios_of(start, bounds_path, folder=ROOT / "build" / "search" / "hand")
+    for ratio in ratios.values():
+        print(f"hand {ratio.name} ratio {ratio.value:.3f} (target {ratio.target:g}) binds at {ratio.corner}")
+        if ratio.corner not in corners.setdefault(ratio.name, []):
+            corners[ratio.name].append(ratio.corner)
+    points = search_module.evaluate.screen_points(rows, corners, search_module.SHIFT_SIGMA, search_module.SHIFT_CORNER)
+    trials = 0 if args.screen_only else args.trials
+    full = 0 if args.screen_only else args.full
+    jobs = args.jobs or os.cpu_count() or 1
+    print(f"{cell}: {trials} trials, seed {args.seed}, {jobs} jobs, screen of {len(points)} points "
+          f"({', '.join(sorted(set(point.bench for point in points)))}), {len(fixed)} fixed candidates")
+    if leave:
+        print(f"left out of the ranking: {', '.join(sorted(leave))}")
+    begun = time.monotonic()
+    search = search_module.Search(start, bounds, chosen_kit, loads_path, rows, leave, jobs, args.seed,
+                                  extracted=not args.schematic, verbose=args.verbose)
+    chosen = search.optimise(trials, points, full, fixed)
+    seconds = time.monotonic() - begun
+    search_module.report(chosen, rows, leave)
+    if not math.isfinite(chosen.key[0]):
+        print(f"elmsize: no candidate could be evaluated ({chosen.result.error})", file=sys.stderr)
+        return 1
+    command = "elmsize " + " ".join(shlex.quote(word) for word in (args.argv or []))
+    info = {
+        "source": f"{len(search.screened)} candidates screened"
+                  + (f", the best {full} run in full" if full else ", none run in full")
+                  + f", from {start_path.name} within {bounds_path.name}",
+        "seed": args.seed, "trials": trials, "bounds": str(bounds_path.relative_to(ROOT)) if bounds_path.is_relative_to(ROOT) else str(bounds_path),
+        "netlist": "schematic" if args.schematic else "rc extraction of the drawn cell (signoff extract)",
+        "screen": [f"{point.bench} {point.label}" for point in points],
+        "full_run": chosen.name.endswith("_full"), "seconds": round(seconds), "retention": search.retention,
+    }
+    out = Path(args.out) if args.out else start_path
+    out.write_text(search_module.sizes_text(chosen, command.strip(), info, rows, leave))
+    print(f"{chosen.name}: written to {out} in {seconds:.0f} s")
+    return 0
+
+
+def command_loads(args):
+    from .sizing import cellloads, evaluate
+
+    loaded, chosen_kit = _load(args)
+    cell = CELLS[loaded.variant]
+    candidate = evaluate.Candidate(loaded, "loads", chosen_kit, None)
+    candidate.prepare()
+    out = Path(args.out) if args.out else ROOT / "loads" / f"{cell}.toml"
+    cellloads.write(loaded, candidate.plan, candidate.ports, out, "elmsize loads")
+    print(f"{out}: loads of the {candidate.plan.width:g} x {candidate.plan.height:g} um cell "
+          f"(BL {candidate.ports.bl_ff:.2f} fF, IN {candidate.ports.in_ff:.2f} fF, WL {candidate.ports.wl_ff:.2f} fF a cell)")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["results"]:
@@ -64,11 +152,33 @@ def main(argv=None):
         sub.add_argument("--out", default=str(ROOT / "build"))
         sub.add_argument("--loads", help="array loads file (default loads/cimVARIANT.toml)")
         sub.set_defaults(function=function)
+    size = commands.add_parser("size", help="size the cell: the hand start point (--hand) or the two-tier search")
+    size.add_argument("--variant", default="4t2t")
+    size.add_argument("--sizes", help="start sizes (default sizes/cimVARIANT.toml)")
+    size.add_argument("--bounds", help="search space (default sizes/cimVARIANT.bounds.toml)")
+    size.add_argument("--loads", help="array loads file (default: derived for each candidate from its extraction)")
+    size.add_argument("--out", help="sizes file to write (default: the start sizes file)")
+    size.add_argument("--hand", action="store_true", help="hand equations only: start point and the three ratios")
+    size.add_argument("--trials", type=int, default=64, help="sampler trials after the start point (a count)")
+    size.add_argument("--seed", type=int, default=1)
+    size.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: every core)")
+    size.add_argument("--full", type=int, default=3, help="best screened candidates run in full")
+    size.add_argument("--screen-only", action="store_true",
+                      help="screen the start and the fixed candidates, keep the best, and run nothing in full")
+    size.add_argument("--candidates", help="TOML file of fixed candidates, each a table of parameter values")
+    size.add_argument("--schematic", action="store_true", help="simulate the schematic instead of the extraction")
+    size.add_argument("-v", "--verbose", action="store_true", help="print each candidate's sizes and figures")
+    size.set_defaults(function=command_size, argv=argv)
+    loads_command = commands.add_parser("loads", help="derive the array's loads on one cell from its extraction and pitch")
+    loads_command.add_argument("--variant", default="4t2t")
+    loads_command.add_argument("--sizes", help="sizes file (default sizes/cimVARIANT.toml)")
+    loads_command.add_argument("--out", help="loads file to write (default loads/cimVARIANT.toml)")
+    loads_command.set_defaults(function=command_loads)
     commands.add_parser("results", help="the cell results table of a signoff run (elmsize results --help)", add_help=False)
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (sizes.SizesError, loads.LoadsError, benches.BenchError, kit.KitError, LayoutError) as error:
+    except (sizes.SizesError, loads.LoadsError, benches.BenchError, kit.KitError, LayoutError, *SizingError) as error:
         print(f"elmsize: {error}", file=sys.stderr)
         return 2
 

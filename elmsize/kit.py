@@ -50,6 +50,23 @@ class Kit:
     def stdcell_spice(self):
         return self.root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+    @property
+    def mismatch_library(self):
+        return self.model_dir / "sg13g2_moslv_mismatch.lib"
+
+    def threshold_sigma(self, kind, w, l):
+        """Local threshold mismatch of one device in V, 1 sigma, as the kit's mismatch models draw it."""
+        name = f"sg13g2_lv_{kind}_delvto_mm"
+        try:
+            text = self.mismatch_library.read_text()
+        except OSError as error:
+            raise KitError(f"kit {self.name}: cannot read {self.mismatch_library} ({error.strerror})") from None
+        for line in text.splitlines():
+            words = line.replace("=", " = ").split()
+            if len(words) >= 4 and words[0].lower() == ".param" and words[1] == name and words[2] == "=":
+                return float(words[3]) / (w * l) ** 0.5
+        raise KitError(f"kit {self.name}: {self.mismatch_library} has no {name}")
+
     def check_installed(self):
         missing = [str(p) for p in (self.spiceinit, self.model_dir / self.corner_library) if not p.exists()]
         if missing:

@@ -74,7 +74,13 @@ def load_rows(config, root=ROOT):
     return rows
 
 
-def _spec_entries(path, root, parents):
+def _expand(text, variables):
+    for name, value in sorted(variables.items(), key=lambda item: -len(item[0])):
+        text = text.replace(f"${{{name}}}", str(value)).replace(f"${name}", str(value))
+    return text
+
+
+def _spec_entries(path, root, parents, variables=None):
     if path.resolve() in parents:
         raise ResultsError(f"{path}: includes itself")
     try:
@@ -93,10 +99,12 @@ def _spec_entries(path, root, parents):
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise ResultsError(f"{path}: spec must be an array of tables, written [[spec]]")
 
-    # like signoff, include paths are taken from the project root
+    # like signoff, include paths are taken from the project root and may name entries of [vars]
+    if variables is None:
+        variables = data.get("vars", {}) if isinstance(data.get("vars", {}), dict) else {}
     found = []
     for name in included:
-        found += _spec_entries(root / name, root, (*parents, path.resolve()))
+        found += _spec_entries(root / _expand(name, variables), root, (*parents, path.resolve()), variables)
     return found + [(path, index, entry) for index, entry in enumerate(entries)]
 
 

@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
@@ -9,9 +9,10 @@ class SizesError(Exception):
 
 
 DEVICES = {
-    "4t2t": ("mn1", "mn2", "mp1", "mp2", "mpm", "mnm", "mnr"),
+    "4t2t": ("mn1", "mn2", "mp1", "mp2", "mpm", "mnm", "mnr", "mnk"),
 }
-KINDS = {"mn1": "nmos", "mn2": "nmos", "mp1": "pmos", "mp2": "pmos", "mpm": "pmos", "mnm": "nmos", "mnr": "nmos"}
+KINDS = {"mn1": "nmos", "mn2": "nmos", "mp1": "pmos", "mp2": "pmos", "mpm": "pmos", "mnm": "nmos", "mnr": "nmos",
+         "mnk": "nmos"}
 TOP_KEYS = {"variant", "kit", "generated_by", "source", "device", "operation", "search"}
 OPERATION_KEYS = {"read_offset_v": (0.2, 1.0)}
 MIN_W = 0.15
@@ -37,6 +38,7 @@ class Sizes:
     devices: dict
     read_offset_v: float
     source: str
+    record: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -107,7 +109,10 @@ def parse(text, path="<sizes>"):
         raise SizesError(f"{path}: missing key 'operation.read_offset_v'")
     offset = _number(path, "operation.read_offset_v", operation["read_offset_v"], *OPERATION_KEYS["read_offset_v"])
 
-    return Sizes(Path(path), variant, data["kit"], devices, offset, str(data.get("source", "")))
+    record = data.get("search", {})
+    if not isinstance(record, dict):
+        raise SizesError(f"{path}: search must be a table")
+    return Sizes(Path(path), variant, data["kit"], devices, offset, str(data.get("source", "")), record)
 
 
 def load(path):

@@ -8,8 +8,9 @@ from elmsize import benches, kit, loads, netlist, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "benches"
-SIZES = ROOT / "sizes" / "cim4t2t.toml"
-LOADS = ROOT / "loads" / "cim4t2t.toml"
+# the measures are checked on fixed inputs, so that a new sizing or new loads leave these cases as they are
+SIZES = ROOT / "tests" / "cases" / "sizes" / "good.toml"
+LOADS = ROOT / "tests" / "cases" / "loads" / "first_floor_plan.toml"
 SG13G2 = kit.load("ihp-sg13g2")
 CORNER = benches.Corner.parse("tt_1p20_27")
 
@@ -164,6 +165,13 @@ def test_cim_rising_output_fails(simulate):
 @pytest.mark.parametrize("case, errors", [("cim_b_low", 1), ("cim_a_high", 1), ("cim_c_d_low", 2)])
 def test_cim_level_errors(simulate, case, errors):
     assert simulate("cim", case)["level_errors"] == [errors]
+
+
+def test_cim_output_that_never_falls_reads_the_evaluation_length(simulate):
+    figures = simulate("cim", "cim_never_falls")
+    # IN's 50 % point is 1.55 ns plus the line's RC; the evaluation ends at 2.9 ns
+    assert figures["delay_ps"] == pytest.approx([1348], abs=2)
+    assert figures["level_errors"] == [1]
 
 
 def test_cim_output_falling_before_in_is_no_pass(simulate):

@@ -1,3 +1,4 @@
+import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -72,18 +73,23 @@ def test_only_what_the_mirrored_row_below_shares_is_past_the_pitch(path):
     assert (x0, x1, y1) == pytest.approx((0, plan.width, plan.height))
 
 
+def _with(loaded, **changes):
+    devices = dict(loaded.devices)
+    for name, sizes_changed in changes.items():
+        devices[name] = dataclasses.replace(devices[name], **sizes_changed)
+    return dataclasses.replace(loaded, devices=devices)
+
+
 def test_wider_access_devices_grow_the_cell(drawn):
     loaded, _, plan = drawn
-    text = (ROOT / "sizes" / "cim4t2t.toml").read_text()
-    wide = sizes.parse(text.replace("mp1 = { w = 3.0", "mp1 = { w = 4.0").replace("mp2 = { w = 3.0", "mp2 = { w = 4.0"))
+    wide = _with(loaded, mp1={"w": loaded["mp1"].w + 1.0}, mp2={"w": loaded["mp2"].w + 1.0})
     assert cim4t2t.plan(wide).height > plan.height
     assert cim4t2t.area_um2(wide) > cim4t2t.area_um2(loaded)
 
 
 def test_long_nmos_devices_grow_the_cell_instead_of_being_refused(drawn):
     loaded, _, _ = drawn
-    text = (ROOT / "sizes" / "cim4t2t.toml").read_text()
-    long = sizes.parse(text.replace("mn1 = { w = 0.15, l = 0.13", "mn1 = { w = 0.15, l = 1.0"))
+    long = _with(loaded, mn1={"l": 1.0})
     assert cim4t2t.area_um2(long) > cim4t2t.area_um2(loaded)
 
 
@@ -201,3 +207,17 @@ def test_signoff_configurations_list_the_tile_and_the_columns_with_their_ports(c
         listed = [cell for cell in data["cell"] if cell["name"].endswith(suffix)]
         assert len(listed) == 1
         assert listed[0]["ports"].split() == ports
+
+
+def test_access_finger_an_odd_number_of_grid_steps_wide_keeps_its_cuts_square(drawn):
+    # 11.05 um in two fingers of 5.525 um puts the finger's centre between two grid points, where a cut
+    # centred on it would be snapped to 0.155 or 0.185 um
+    loaded = _with(drawn[0], mp1={"w": 11.05}, mp2={"w": 11.05})
+    cell, _ = cim4t2t.draw(loaded, KIT)
+    sizes_of = {KIT.layer("Cont").number: 0.16, KIT.layer("Via1").number: 0.19}
+    cuts = [polygon for polygon in cell.polygons if polygon.layer in sizes_of]
+    assert cuts
+    for polygon in cuts:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        side = sizes_of[polygon.layer]
+        assert abs(x1 - x0 - side) < 1e-6 and abs(y1 - y0 - side) < 1e-6, (polygon.layer, x0, y0, x1, y1)

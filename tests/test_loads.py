@@ -11,9 +11,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "loads"
 def test_committed_loads_are_estimates_with_every_value():
     loaded = loads.load(ROOT / "loads" / "cim4t2t.toml")
     assert loaded.variant == "4t2t" and loaded.status == "estimate"
-    assert loaded.bitline.c_ff == 23.4
-    assert loaded.product_track.c_neighbour_ff == 2.54
-    assert loaded.wl_line.r_ohm == 31.0 and loaded.in_line.c_ff == 70.8
+    assert loaded.bitline.c_ff > 0 and loaded.product_track.c_neighbour_ff > 0
+    assert loaded.wl_line.r_ohm > 0 and loaded.in_line.c_ff > 0
+    assert 'generated_by = "elmsize loads"' in (ROOT / "loads" / "cim4t2t.toml").read_text()
 
 
 def test_missing_file_names_the_path(tmp_path):

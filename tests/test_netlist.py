@@ -37,6 +37,6 @@ def test_ports_and_no_multiplier():
 
 
 def test_sizes_reach_the_netlist(tmp_path):
-    text = (ROOT / "sizes" / "cim4t2t.toml").read_text().replace("mp1 = { w = 3.0", "mp1 = { w = 2.5")
-    loaded = sizes.parse(text, tmp_path / "wide.toml")
+    text = (Path(__file__).resolve().parent / "cases" / "sizes" / "good.toml").read_text()
+    loaded = sizes.parse(text.replace("mp1 = { w = 3.0", "mp1 = { w = 2.5"), tmp_path / "wide.toml")
     assert "xmp1 Q WL BL VDD sg13_lv_pmos w=2.5u l=0.13u" in netlist.render_cell(loaded, "cim4t2t.spice.j2")

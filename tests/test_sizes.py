@@ -6,15 +6,18 @@ from elmsize import sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "sizes"
-GOOD = (ROOT / "sizes" / "cim4t2t.toml").read_text()
+GOOD = (CASES / "good.toml").read_text()
 
 
 def test_committed_sizes_load():
     loaded = sizes.load(ROOT / "sizes" / "cim4t2t.toml")
     assert loaded.variant == "4t2t"
-    assert loaded["mp1"].w == 3.0 and loaded["mp1"].kind == "pmos"
-    assert loaded["mn1"].w == 0.15 and loaded["mn1"].l == 0.13
-    assert loaded.read_offset_v == 0.5
+    assert loaded["mp1"].kind == "pmos" and loaded["mnk"].kind == "nmos"
+    assert loaded["mp1"].w == loaded["mp2"].w and loaded["mn1"].w == loaded["mn2"].w
+    assert 0.2 <= loaded.read_offset_v <= 1.0
+    # written by the search, with its record
+    assert loaded.record["seed"] == 1 and loaded.record["trials"] > 0
+    assert loaded.record["rows"]["hold"]["met"] is True
 
 
 def test_missing_file_names_the_path(tmp_path):

@@ -288,5 +288,8 @@ junction and Magic extraction coefficients and the gate overlap of the two
 access fingers, gave 2.41 fF, 7 % below the simulated figure of the layout
 before IN was moved to the bottom edge (2.58 fF). The word-line swing pulls
 both storage nodes to the same voltage, so the WL figure does not depend on
-the stored state. loads/cim4t2t.toml takes its bitline, IN and word-line loads
-from this table.
+the stored state. The loads file of commit 4caba2b took its bitline, IN and
+word-line loads from this table. Since the sizing study, ``elmsize loads``
+derives them with the same charges from each sizing's own extraction
+(elmsize/sizing/cellloads.py), and the figures above stay as the second method of
+tests/test_cellloads.py.

@@ -211,6 +211,17 @@ def block_schematic(name, rows=ROWS, columns=BLOCK_COLUMNS):
                       block_name(name, rows, columns), block_ports(rows, columns), instances)
 
 
+def write_cell(sizes, kit, name, folder):
+    """The lone cell only, as the sizing search draws each candidate."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell, layout_plan = GENERATORS[name](sizes, kit, name)
+    written = library()
+    written.add(cell)
+    written.write_gds(folder / f"{name}.gds")
+    return layout_plan
+
+
 def write(sizes, kit, name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -167,10 +167,12 @@ class _Layout:
         x = NWELL_ENCLOSURE
         self.mpm = strip(d, ["PL", "QB", "IN"], x, self.p_bottom + max(mpm.w, TAB) / 2, mpm.w, mpm.l)
         centre = (self.p_bottom + self.p_top) / 2
+        # access drains contacted at the bottom and sources at the top, to keep the BL-to-Q coupling of
+        # their Metal1 low; they carry only leakage, read and write currents of a few hundred uA
         self.mp1 = strip(d, access_sequence("Q", "BL", "WL", self.fingers), self.mpm.x1 + ACTIV_SPACE,
-                         centre, finger[0], mp1.l, margin=ACCESS_CONTACT_MARGIN)
+                         centre, finger[0], mp1.l, margin=ACCESS_CONTACT_MARGIN, ends={"Q": "low", "BL": "high"})
         self.mp2 = strip(d, access_sequence("QB", "BLB", "WL", self.fingers), self.mp1.x1 + ACTIV_SPACE + self.shifted,
-                         centre, finger[1], mp2.l, margin=ACCESS_CONTACT_MARGIN)
+                         centre, finger[1], mp2.l, margin=ACCESS_CONTACT_MARGIN, ends={"QB": "low", "BLB": "high"})
         right = self.mp2.x1 + NWELL_ENCLOSURE
 
         # word line above the access devices, clear of their Metal1

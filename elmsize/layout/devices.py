@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .draw import count_fit, spread
+from .draw import count_fit, snap, spread
 
 CONTACT = 0.16
 CONTACT_SPACE = 0.18
@@ -11,6 +11,7 @@ TAB_TO_GATE = 0.07
 TAB = 0.30
 ENDCAP = 0.18
 M1_ENDCAP = 0.05
+END_CONTACTS = 2
 
 
 @dataclass
@@ -57,8 +58,10 @@ def column_lengths(width):
     return dogbone, ACTIV_ENCLOSURE + CONTACT + gap, gap + CONTACT + gap
 
 
-def strip(drawing, sequence, x0, centre, width, length, extra=None, margin=ACTIV_ENCLOSURE):
-    # horizontal diffusion with vertical gates; sequence alternates diffusion and gate nets
+def strip(drawing, sequence, x0, centre, width, length, extra=None, margin=ACTIV_ENCLOSURE, ends=None):
+    # horizontal diffusion with vertical gates; sequence alternates diffusion and gate nets.
+    # ends: {net: "low" or "high"} keeps that net's contacts in a short group at one end of the
+    # finger instead of along it, so that its Metal1 does not run beside the next diffusion's
     if len(sequence) % 2 == 0 or len(sequence) < 3:
         raise ValueError(f"strip sequence {sequence} must alternate diffusion, gate, diffusion")
     dogbone, end, mid = column_lengths(width)
@@ -77,8 +80,12 @@ def strip(drawing, sequence, x0, centre, width, length, extra=None, margin=ACTIV
             cx = right - ACTIV_ENCLOSURE - CONTACT / 2
         else:
             cx = (left + right) / 2
-        count = max(1, count_fit(tab, CONTACT, CONTACT_SPACE, margin))
-        ys = spread(centre, count, CONTACT_PITCH)
+        # contacts from a centre on the grid: a finger an odd number of grid steps wide has its centre between two
+        count = max(1, count_fit(tab - 2 * abs(snap(centre) - centre), CONTACT, CONTACT_SPACE, margin))
+        ys = spread(snap(centre), count, CONTACT_PITCH)
+        end_of = (ends or {}).get(net)
+        if end_of and count > END_CONTACTS:
+            ys = ys[:END_CONTACTS] if end_of == "low" else ys[-END_CONTACTS:]
         for y in ys:
             drawing.centred("Cont", cx, y, CONTACT, CONTACT)
         tab_left = left if first else left + TAB_TO_GATE

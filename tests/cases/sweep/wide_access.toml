@@ -10,6 +10,7 @@ mp2 = { w = 5.0, l = 0.13 }
 mpm = { w = 0.3, l = 0.13 }
 mnm = { w = 0.15, l = 0.13 }
 mnr = { w = 0.3, l = 0.13 }
+mnk = { w = 0.15, l = 1.0 }
 
 [operation]
 read_offset_v = 0.50

@@ -1,0 +1,16 @@
+variant = "4t2t"
+kit = "ihp-sg13g2"
+source = "a valid sizes file for the tests: the first sizing with a keeper"
+
+[device]
+mn1 = { w = 0.15, l = 0.13 }
+mn2 = { w = 0.15, l = 0.13 }
+mp1 = { w = 3.0, l = 0.13 }
+mp2 = { w = 3.0, l = 0.13 }
+mpm = { w = 0.3, l = 0.13 }
+mnm = { w = 0.15, l = 0.13 }
+mnr = { w = 0.3, l = 0.13 }
+mnk = { w = 0.15, l = 1.0 }
+
+[operation]
+read_offset_v = 0.50

@@ -13,6 +13,21 @@ On a fresh machine, from a clone of this repository:
 
 Other targets: `make build` (the schematics, the layout, the 3x3 tile, the 8-row column and two columns side by side with their generated schematics, and the bench decks under build/), `make sweep` (each sizing of tests/cases/sweep drawn and judged by `signoff run signoff/sweep.toml --only drc,lvs`) and `make clean`. `VARIANT=...` selects a variant once there is more than one.
 
+## Sizing
+
+`sizes/cim4t2t.toml` is written by the sizing search and says so; its `[search]` table records the seed, the trial count, the screen and each row's worst figure and corner. The search space and the targets of the hand equations are in `sizes/cim4t2t.bounds.toml`, which is written here.
+
+| Command | What it does |
+|---|---|
+| `.venv/bin/elmsize size --hand` | the hand equations: the access-PMOS to driver off-current ratio for hold, the beta ratio at the read level and the pull ratio for write, each at the corner where it binds, and a start point (`--out FILE` writes it) |
+| `.venv/bin/elmsize size --trials N --seed S` | the two-tier search (Optuna) from the sizes file: each candidate is drawn, extracted with `signoff extract signoff/search.toml` and screened at the least-margin corners with a 2.3-sigma hold run, the best `--full` (default 3) are run at all 45 corners and in the Monte Carlo, and the sizes file is rewritten; each candidate carries the loads derived from its own extraction and pitch unless `--loads` names a file |
+| `.venv/bin/elmsize size --screen-only --candidates FILE` | screens the start and the fixed candidates of FILE and keeps the best, with no full run |
+| `.venv/bin/elmsize loads` | derives the array's loads on one cell (loads/cim4t2t.toml) from the drawn and extracted cell of the sizes file: pin capacitances of BL, IN and WL and a product track of ten rows; `make build` derives them again into build/loads, and signoff's rebuilt check fails a stale file |
+| `make attempt-NAME` | signs off doc/attempts/NAME.toml in a copy of the project and writes doc/attempts/NAME.md |
+| `.venv/bin/python -m elmsize.sizing.options` | the standby word-line and NWell-bias options of the study, on the schematic |
+
+doc/sizing_study.rst gives the measured window of the cell and what each lever does to it.
+
 After a signoff run, `.venv/bin/elmsize results --label "..." --out doc/cell_results_table.rst` writes the cell results table of doc/cell_results.rst from build/signoff/cim.
 
 The Python packages come from PyPI by name: numpy, scipy, optuna, jinja2, gdstk, klayout, matplotlib and pytest. The machine must provide ngspice, KLayout, Magic and Netgen on PATH and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
@@ -25,11 +40,11 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | Path | Holds |
 |---|---|
-| elmsize/ | the Python package: kit facts (kit.py), sizes (sizes.py), array loads (loads.py), schematic rendering (netlist.py), bench rendering (benches.py), the ngspice runner for the project's own simulations (spice.py), Liberty tables (liberty.py), the results table (results.py), layout generators, the tile and the columns with their schematics (layout/) |
+| elmsize/ | the Python package: kit facts (kit.py), sizes (sizes.py), array loads (loads.py), schematic rendering (netlist.py), bench rendering (benches.py), the ngspice runner for the project's own simulations (spice.py), Liberty tables (liberty.py), the results table (results.py), the hand equations and the sizing search (sizing/), layout generators, the tile and the columns with their schematics (layout/) |
 | cells/ | Jinja2 schematics of the cells |
 | benches/ | Jinja2 bench decks: hold, read, write, cim, drift and bitline_low |
-| sizes/ | the sizes of each variant |
-| loads/ | the loads that the array puts on one cell, estimated until the array is extracted |
-| signoff/ | cim.toml (the cell, its 3x3 tile, the columns and the benches), sweep.toml (the generator sweep, drc and lvs only), the locked limits and the pending list |
+| sizes/ | the sizes of each variant, written by the search, and its search space (VARIANT.bounds.toml) |
+| loads/ | the loads that the array puts on one cell, derived from the extracted cell by `elmsize loads` until the array is extracted |
+| signoff/ | cim.toml (the cell, its 3x3 tile, the columns and the benches) with cim.4t2t.toml (entries of the 4t2t variant only, such as the scorer fault), sweep.toml (the generator sweep, drc and lvs only), search.toml (the search's extraction of each candidate), the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for deliberate test bugs that are applied to a copy only |
-| doc/ | the design review table, operating conditions, the layout description and probe reports |
+| doc/ | the design review table, operating conditions, the layout description, the sizing study with its recorded attempts (attempts/) and lever candidates (study/), and probe reports |
