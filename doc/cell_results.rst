@@ -5,10 +5,11 @@ Every row of the table that concerns the lone cell is measured by
 ``signoff run signoff/cim.toml`` on the R and C extracted cim4t2t, at the 45
 corners of the locked table and in 40 fixed-seed mismatch samples where a row
 asks for them. The benches carry the loads that the 8x8 array will put on the
-cell. The figures below come from the signoff run in CI of commit 4caba2b on
-a clean clone, 2026-12-24 (verdict SIGNOFF OPEN, sizes of sizes/cim4t2t.toml,
-loads of loads/cim4t2t.toml, the straight-bus floor plan of doc/layout.rst),
-and the table is generated from that run by ``elmsize results``.
+cell. The figures below come from the signoff run in CI of commit b4ed0a9 on
+a clean clone, 2026-12-24 (verdict SIGNOFF OPEN, sizes of sizes/cim4t2t.toml
+from the sizing search, loads of loads/cim4t2t.toml derived for them, the
+straight-bus floor plan of doc/layout.rst), and the table is generated from
+that run by ``elmsize results``.
 
 Benches
 -------
@@ -62,8 +63,10 @@ of the row's IN line are not counted.
 Periphery and loads
 -------------------
 
-The array's loads come from loads/cim4t2t.toml. They are estimates until the
-array is extracted, and the file gives how each was reached.
+The array's loads come from loads/cim4t2t.toml, which ``elmsize loads``
+derives from the extracted cell's pin charges and its pitch. They are
+estimates until the array is extracted, and the file gives how each was
+reached.
 
 .. list-table::
    :header-rows: 1
@@ -71,17 +74,17 @@ array is extracted, and the file gives how each was reached.
    * - Load or device
      - Value
    * - bitline, each of BL and BLB
-     - 23.4 fF for nine more cells of the column, a 2.0/0.13 um precharge PMOS and a 1.0/0.13 um write-driver NMOS
+     - 66.4 fF for nine more cells of the column, a 2.0/0.13 um precharge PMOS and a 1.0/0.13 um write-driver NMOS
    * - product track
-     - 0.4 fF to ground (split over its 19 ohm), 2.54 fF to each of two neighbouring tracks, scaled from the extraction of cim4t2t_column8
+     - 78.8 um, 0.89 fF to ground (split over its 42.4 ohm), 5.67 fF to each of two neighbouring tracks, per um as in the extraction of cim4t2t_column8
    * - restorer
-     - MNR (sizes/cim4t2t.toml, 0.3/0.13 um) and the kit's sg13g2_inv_1 into 5 fF
+     - MNR (0.85/0.13 um), the keeper MNK (0.15/2.15 um, gate on the restorer output) and the kit's sg13g2_inv_1 into 5 fF
    * - IN line
-     - 19 ohm and 70.8 fF, from an ideal edge of 100 ps
+     - 22.1 ohm and 138.2 fF, from an ideal edge of 100 ps
    * - word line
-     - 31 ohm and 52.4 fF, from an ideal edge of 100 ps
+     - 36.2 ohm and 500.2 fF, from an ideal edge of 100 ps
 
-The precharge PMOS, the write driver and MNR are bench devices that the
+The precharge PMOS, the write driver, MNR and MNK are bench devices that the
 layouts do not hold yet. signoff notes them as kit devices that are in no
 layout.
 
@@ -96,55 +99,33 @@ which equal values of one corner appear once.
 Rows that are met
 -----------------
 
-Hold has its least margin at fs_1p32_85 (69.7 mV), where the driver's
-leakage beats the access PMOS most. The read rows are met. The least split
-is 69.6 mV at ss_1p08_m40, and the largest disturb is 0.136 V at
-ff_1p08_85. Writes take at most 50 ps. QB moves at most 17.2 mV in the drift
-bench, at ff_1p32_85. The Monte Carlo twins of these rows are met with room.
+Every row of the lone cell but area is met with the sizes of the sizing
+study (doc/sizing_study.rst), at all 45 corners and in the Monte Carlo. Hold
+has its least margin at fs_1p32_85 (17.2 mV), and hold_mc_hot, 40 samples
+there, moves at most 67.8 mV (sample 21), where the first sizing lost its
+high node (762.4 mV). bitline_low is 115.3 mV at ff_1p32_85. The read is
+bounded on both sides by the read offset of 0.57 V: the split is 87.1 mV at
+ss_1p08_m40 and the disturb 0.211 V at sf_1p08_85. Writes take at most
+89 ps. The CIM delay is 206.3 ps at ss_1p08_27 with MPM of 1.9/0.15 um, and
+the victim case gives no level error at any corner, because the restorer's
+keeper (0.15/2.15 um) holds a low product line against its neighbours. QB
+moves at most 71.2 mV in the drift bench, at ff_1p32_85, because the wide MPM
+couples IN into QB.
 
 Rows that are not met
 ---------------------
 
-The victim case of the cim bench fails at 15 corners and in 7 of 40 samples,
-so cim_levels and cim_levels_mc miss. Its product line floats at 0 V while the
-tracks on both sides rise, and with the track loads taken from the extraction
-of the drawn column it rises to 0.56 V at 1.08 V (0.62 V at tt_1p20_27). The
-restorer output then reads 0.66 V at fs_1p08_27 and 0.85 V at ss_1p08_m40
-against 0.972 V. A Metal5 track holds 2.03 fF a side to its neighbours, 1.60 fF
-of it to the Metal5 track two positions away, and only 0.3 fF to static lines
-(doc/layout.rst). The earlier estimate of 2.8 fF a side and 2.6 fF to ground
-had passed with 0.3 mV of margin. A shield or a keeper on the product line,
-each traded against the CIM delay, is for the sizing study.
-
-CIM delay misses at 7 corners, ss and fs at 1.08 V and tt_1p08_m40, worst
-324.2 ps at ss_1p08_m40, and in 15 of 40 Monte Carlo samples (229.5 to
-268.5 ps at tt_1p08_27). MPM of 0.3/0.13 um charges 5.5 fF of product track,
-the kit inverter's input and MNR. At tt_1p20_27 it takes 196.8 ps. The sizing
-search must widen MPM, shorten the track by a mid-array restorer strip, or
-both.
-
-hold_mc_hot misses with 762.4 mV in sample 9 at fs_1p32_85, and 35 of 160
-node values lie over 120 mV. The nominal cell moves 69.7 mV there. A driver
-about one sigma leakier than nominal loses its high node within 10 us when
-the access PMOS are 3.0 um wide and WL is at VDD.
-
-bitline_low misses at the 27 C and 85 C corners, worst 272.8 mV at
-ff_1p32_85. At -40 C, where leakage is negligible, the move is 87 to 112 mV.
-That part is the bitline's fall coupled into the floating high node through
-0.37 fF of BL-to-Q wiring in the extracted cell, mostly between the access
-device's own Metal1 columns and where the Q wire passes under the Metal2
-bitline. With the first floor plan's Metal3 bitline over Q the move at -40 C
-was 113 to 141 mV. At 85 C the access PMOS drains the high node into the low
-bitline as well, and the sizing study must widen the margin or shorten the
-stated bitline-low time.
-
-The area row stands at 16.77 um2 against 6.5 um2 (doc/layout.rst gives the
-floor of the floor plan, 10.63 um2) and waits for the sizing study.
+The area row stands at 43.20 um2 against 6.5 um2. It is out of reach: the
+floor of this floor plan is 10.63 um2, and hold with mismatch needs access
+devices of about 11.7 um. Three recorded attempts and the analysis are in
+doc/sizing_study.rst (Area) and doc/attempts.
 
 Second methods
 --------------
 
 Three comparisons run as tests in ``make test``, all on the plain schematic.
+The results below are those of the tests' decks on the sizes and loads of
+commit b4ed0a9.
 
 .. list-table::
    :header-rows: 1
@@ -154,10 +135,10 @@ Three comparisons run as tests in ``make test``, all on the plain schematic.
      - Result
    * - hold.move_mv at fs_1p32_85
      - the hold bench started by ``.ic`` against the bench started by a write
-     - 84.8 and 87.1 mV against 84.1 and 85.8 mV, within the 5 mV the test allows
+     - 16.7 and 18.2 mV both ways (16.68 against 16.68 and 18.21 against 18.19 mV), within the 5 mV the test allows
    * - write.energy_fj at tt_1p20_27
-     - C·V² of one bitline of the ten-cell column, 26.0 fF at 1.20 V, 37.4 fJ
-     - 47.9 and 48.4 fJ, within the test's band of 0.85 to 1.3 times the hand figure
+     - C·V² of one bitline of the ten-cell column, 73.8 fF at 1.20 V, 106.3 fJ
+     - 127.1 and 130.4 fJ, within the test's band of 0.85 to 1.3 times the hand figure
    * - restorer delay into 5 fF at 1.20 V, 25 C, 0.0966 ns input slew
      - the kit's typical Liberty table of sg13g2_inv_1
      - 60.8 ps rise and 57.7 ps fall in ngspice against 55.5 and 53.6 ps in the table, within the test's 15 %
@@ -175,6 +156,6 @@ One variant runs 510 bench simulations: hold 125 (45 corners and two sets of
 of the extracted cell through ``elmsize.spice.run`` at tt_1p20_27 and
 ss_1p08_m40, nominal and with mismatch, took 0.50 to 1.42 CPU-s for hold,
 read, write and cim and 1.56 to 1.96 CPU-s for drift and bitline_low (first
-floor plan, 2026-12-23). The signoff run of commit 4caba2b on 8 cores, DRC,
-LVS and extraction of the four listed cells included, used 10.2 CPU-minutes
-(9 min 59 s user, 15 s system) in 81 s.
+floor plan, 2026-12-23). In the CI run of commit b4ed0a9 on 8 cores the
+spec check took 79 s of the signoff run and the two planted faults 36 s, and
+the whole of .ci/run, tests included, used 17.3 CPU-minutes in 212 s.

@@ -6,9 +6,10 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path("build") / "signoff" / "cim"
@@ -83,12 +84,7 @@ def _expand(text, variables):
 def _spec_entries(path, root, parents, variables=None):
     if path.resolve() in parents:
         raise ResultsError(f"{path}: includes itself")
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ResultsError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ResultsError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, ResultsError)
 
     included = data.get("include", [])
     if isinstance(included, str):

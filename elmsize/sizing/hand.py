@@ -3,14 +3,13 @@ import math
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit as kit_module
 from .. import sizes as sizes_module
-from .. import spice
+from .. import spice, tomlfile
 from ..benches import BenchError, Corner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -164,12 +163,7 @@ def _parameter(path, data, target):
 
 def load_bounds(path=BOUNDS):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise HandError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise HandError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, HandError)
 
     if not isinstance(data.get("variant"), str):
         raise HandError(f"{path}: missing key 'variant'")
@@ -191,12 +185,7 @@ def load_bounds(path=BOUNDS):
 
 def load_corners(path=CORNERS):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise HandError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise HandError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, HandError)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise HandError(f"{path}: missing key 'corner'")

@@ -1,8 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import tomlfile
 from ..benches import BENCHES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -40,12 +40,7 @@ class Row:
 
 
 def _read(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise RowsError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RowsError(f"{path}: not valid TOML ({error})") from None
+    return tomlfile.read(path, RowsError)
 
 
 def _expand(text, variables):

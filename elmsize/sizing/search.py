@@ -2,12 +2,11 @@ import dataclasses
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import loads as loads_module, sizes as sizes_module
+from .. import loads as loads_module, sizes as sizes_module, tomlfile
 from . import evaluate, rows as rows_module
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -47,12 +46,7 @@ def _number(path, key, value):
 
 def load_bounds(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SearchError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SearchError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, SearchError)
     for key in ("variant", "parameter", "hand"):
         if key not in data:
             raise SearchError(f"{path}: missing key {key!r}")
@@ -409,12 +403,7 @@ def report(chosen, rows, leave, out=sys.stdout, root=ROOT):
 def load_candidates(path):
     """[(name, {parameter: value})] from a TOML file of [[candidate]] tables, each with a name."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SearchError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SearchError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, SearchError)
     tables = data.get("candidate")
     if not isinstance(tables, list) or not tables:
         raise SearchError(f"{path}: missing key 'candidate' (a list of [[candidate]] tables)")
