@@ -54,8 +54,8 @@ The cell draws to a 5.36 x 7.88 um pitch and a 43.20 um2 bounding box, with
 two access fingers of 5.85 um each. The loads derived for it put 66.4 fF on
 each bitline, 500 fF on the word line and a product track of 78.8 um with
 5.67 fF to each neighbour (loads/cim4t2t.toml). Every row of the table but
-area is met. The figures below are those of ``make attempt-area_3``, signoff
-run on this sizing in a copy of the project.
+area is met. The figures below are those of ``make attempt-area_3`` on commit
+44f48ab, signoff run on this sizing in a copy of the project.
 
 .. list-table:: Worst figures of the chosen sizing, signoff on the extracted cell (doc/attempts/area_3.md)
    :header-rows: 1
@@ -277,7 +277,7 @@ Each row below changes one parameter of the chosen sizing and gives the
 screen's worst figures (the 16 screen points of the committed search,
 extracted cell, each candidate with the loads derived for it), from
 ``elmsize size --screen-only --candidates doc/study/levers.toml -v`` on the
-tree of this study. The rows marked half take the loads of a restorer strip
+working tree that became commit b4ed0a9. The rows marked half take the loads of a restorer strip
 in the middle of the array (``--loads doc/study/loads_half_track.toml``: the
 committed loads with the product track, its coupling and its share of the IN
 line halved). The hold figure with 2.3 sigma is the screen's stand-in for
@@ -636,7 +636,7 @@ in the layout's fingers, the other devices as chosen and the committed loads
 (those of the chosen cell, not of each width), and takes the least width on
 its list at which that width and every wider one hold at fs_1p32_85 within
 120 mV, nominal and with the 2.3-sigma driver. The areas are those of the
-generator for each width. The table below is its output.
+generator for each width. The table below is its output on commit e37fd12.
 
 .. include:: study/options_table.rst
 
@@ -692,7 +692,8 @@ Search time
 -----------
 
 Whole-process times on this machine (8 cores), taken with a benchmark runner
-that times a command from outside, medians of the counted runs:
+that times a command from outside, medians of the counted runs, on the
+working tree that became commit b4ed0a9:
 
 .. list-table::
    :header-rows: 1
