@@ -69,7 +69,7 @@ The S cases were run as plain-schematic probes with the first sizing
      - The scorer fault would run a whole search in CI
      - medium
      - The fault's build is a screen-only search (an ordinary option of ``elmsize size``) over the committed sizes and two fixed candidates with one seed, and signoff then simulates spec:hold alone on the rebuilt copy; 4t2t only (signoff/cim.4t2t.toml)
-     - signoff's faults check in CI (both faults together took 35 s of the signoff run)
+     - signoff's faults check in CI (both faults together took 36 s of the signoff run in the CI run of commit b4ed0a9)
    * - S1
      - Hold is not run with mismatch at fs_1p32_85, where the nominal cell has 36 mV of margin. The probe moved the high node by up to 805 mV in 80 mismatch cells there, 31 of them over 120 mV; at tt_1p08_27 the same cells moved at most 15.8 mV.
      - high
