@@ -10,6 +10,7 @@ from pathlib import Path
 from .. import kit as kit_module
 from .. import sizes as sizes_module
 from .. import spice, tomlfile
+from . import search
 from ..benches import BenchError, Corner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -32,24 +33,6 @@ class HandError(Exception):
 
 
 @dataclass(frozen=True)
-class Parameter:
-    name: str
-    low: float
-    high: float
-    step: float
-    sets: tuple
-
-    def on_step(self, value):
-        """The value rounded up to the next step above the minimum and clipped to the bounds."""
-        steps = math.ceil((value - self.low) / self.step - 1e-9)
-        return round(min(max(self.low + steps * self.step, self.low), self.high), 4)
-
-    def grid(self):
-        count = math.floor((self.high - self.low) / self.step + 1e-9)
-        return tuple(round(self.low + k * self.step, 4) for k in range(count + 1))
-
-
-@dataclass(frozen=True)
 class Hand:
     hold_drop_v: float
     hold_ratio: float
@@ -64,8 +47,8 @@ class Bounds:
     path: Path
     variant: str
     hand: Hand
-    access_w: Parameter
-    read_offset: Parameter
+    access_w: search.Parameter
+    read_offset: search.Parameter
 
 
 @dataclass(frozen=True)
@@ -143,31 +126,23 @@ def _number(path, key, value, low, high, open_low=True):
     return float(value)
 
 
-def _parameter(path, data, target):
-    table = data.get("parameter")
-    if not isinstance(table, dict):
-        raise HandError(f"{path}: missing key 'parameter'")
-    names = [name for name, entry in table.items() if isinstance(entry, dict) and target in entry.get("sets", ())]
-    if not names:
+def _parameter(path, bounds, target):
+    found = [parameter for parameter in bounds.parameters if target in parameter.sets]
+    if not found:
         raise HandError(f"{path}: no parameter.*.sets names {target!r}")
-    name = names[0]
-    entry = table[name]
-    for key in ("min", "max", "step"):
-        if key not in entry:
-            raise HandError(f"{path}: missing key 'parameter.{name}.{key}'")
-    low = _number(path, f"parameter.{name}.min", entry["min"], 0.0, 100.0)
-    high = _number(path, f"parameter.{name}.max", entry["max"], low, 100.0, open_low=False)
-    step = _number(path, f"parameter.{name}.step", entry["step"], 0.0, 100.0)
-    return Parameter(name, low, high, step, tuple(entry["sets"]))
+    return found[0]
 
 
 def load_bounds(path=BOUNDS):
+    """The hand targets and the two parameters that the start point solves, from the search's bounds file,
+    which search.load_bounds reads and checks."""
     path = Path(path)
-    data = tomlfile.read(path, HandError)
+    try:
+        shared = search.load_bounds(path)
+    except search.SearchError as error:
+        raise HandError(str(error)) from None
 
-    if not isinstance(data.get("variant"), str):
-        raise HandError(f"{path}: missing key 'variant'")
-    hand = data.get("hand")
+    hand = shared.hand
     if not isinstance(hand, dict):
         raise HandError(f"{path}: missing key 'hand'")
     for key in HAND_KEYS:
@@ -175,12 +150,12 @@ def load_bounds(path=BOUNDS):
             raise HandError(f"{path}: missing key 'hand.{key}'")
     values = {key: _number(path, f"hand.{key}", hand[key], 0.0, high) for key, high in HAND_KEYS.items()}
 
-    access = _parameter(path, data, "mp1.w")
+    access = _parameter(path, shared, "mp1.w")
     missing = [f"{name}.w" for name in ACCESS if f"{name}.w" not in access.sets]
     if missing:
         raise HandError(f"{path}: parameter.{access.name}.sets lacks {missing[0]!r}")
-    offset = _parameter(path, data, "read_offset_v")
-    return Bounds(path, data["variant"], Hand(**values), access, offset)
+    offset = _parameter(path, shared, "read_offset_v")
+    return Bounds(path, shared.variant, Hand(**values), access, offset)
 
 
 def load_corners(path=CORNERS):

@@ -27,6 +27,15 @@ class Parameter:
     step: float
     sets: tuple
 
+    def on_step(self, value):
+        """The value rounded up to the next step above the minimum and clipped to the bounds."""
+        steps = math.ceil((value - self.low) / self.step - 1e-9)
+        return round(min(max(self.low + steps * self.step, self.low), self.high), 4)
+
+    def grid(self):
+        count = math.floor((self.high - self.low) / self.step + 1e-9)
+        return tuple(round(self.low + k * self.step, 4) for k in range(count + 1))
+
 
 @dataclass(frozen=True)
 class Bounds:
