@@ -29,8 +29,11 @@ SWEEP := $(sort $(basename $(notdir $(wildcard tests/cases/sweep/*.toml))))
 
 sweep: $(addprefix sweep-,$(SWEEP))
 
+# a case whose strip or precharge row the generator refuses still has its cell, tile and columns judged: the
+# refused parts are missing files, which signoff fails by item
 sweep-%: setup
-	$(PY) -m elmsize build --variant 4t2t --sizes tests/cases/sweep/$*.toml --out build/sweep/$*
+	rm -rf build/sweep/$*
+	-$(PY) -m elmsize build --variant 4t2t --sizes tests/cases/sweep/$*.toml --out build/sweep/$*
 	signoff run signoff/sweep.toml -D case=$* --only drc,lvs
 
 signoff: build
@@ -48,9 +51,9 @@ scorer-fault-build: setup
 	$(PY) -m elmsize size --variant 4t2t --screen-only --candidates tests/cases/scorer/candidates.toml --seed 1 --jobs 4
 	$(PY) -m elmsize build --variant 4t2t
 
-# one recorded attempt of the sizing study: doc/attempts/NAME.toml with the loads derived for it, built and
-# judged by signoff in a copy of the project under build/attempts/NAME, with the verdict and signoff's spec
-# table written to doc/attempts/NAME.md
+# one recorded attempt of the sizing study: doc/attempts/CELL/NAME.toml (make attempt-cim4t2t/area_1) with the
+# loads derived for it, built and judged by signoff in a copy of the project under build/attempts/CELL/NAME,
+# with the verdict and signoff's spec table written to doc/attempts/CELL/NAME.md
 attempt-%: setup
 	rm -rf build/attempts/$*
 	mkdir -p build/attempts/$*

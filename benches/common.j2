@@ -10,7 +10,7 @@
 {# column load, precharge PMOS and write driver NMOS on one bitline #}
 {% macro bitline(net, supply, precharge, drive) -%}
 c{{ net }} {{ net }} 0 {{ loads.bitline.c_ff }}f
-xmpc_{{ net }} {{ net }} {{ precharge }} {{ supply }} {{ supply }} sg13_lv_pmos w={{ precharge_w }}u l=0.13u
+xmpc_{{ net }} {{ net }} {{ precharge }} {{ supply }} {{ supply }} sg13_lv_pmos w={{ mpc.w }}u l={{ mpc.l }}u
 xmwd_{{ net }} {{ net }} {{ drive }} 0 0 sg13_lv_nmos w={{ driver_w }}u l=0.13u
 {%- endmacro %}
 

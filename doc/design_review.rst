@@ -6,7 +6,10 @@ R10) and of the second review of the plan (S1 to S5), with the fix taken and
 the test or run that covers each one in this repository. T1 to T5 come from
 round 2 of the design review, on the plan's second edition, U1 to U8 from
 the review of the floor plan before it was drawn, and V1 to V13 from the
-review of the sizing plan. "Open" means that a later
+review of the sizing plan, and P1 to P10 from the review of the restorer
+strip and the precharge row. Round 3 of the design review, on the plan's third
+edition, has its own section (U1 to U5, and U1a and U1b after the round),
+whose ids are not those of the floor-plan review. "Open" means that a later
 part of the work covers it, and the item stands in signoff/pending.
 The S cases were run as plain-schematic probes with the first sizing
 (doc/probes/results.rst).
@@ -29,7 +32,7 @@ The S cases were run as plain-schematic probes with the first sizing
      - CIM delay sized without the product-bus load
      - high
      - The cim and drift benches carry the track's capacitance from loads/cim4t2t.toml (0.4 fF to ground and 2.54 fF to each neighbour over 35.3 um, scaled from the extraction of cim4t2t_column8).
-     - cim_delay and cim_delay_mc at 45 corners and 40 samples, met with the sized multiplier and keeper (206.3 ps at ss_1p08_27, doc/attempts/area_3.md); the narrow_multiplier fault (signoff/cim.4t2t.toml) makes the row fail; array_cim is open
+     - cim_delay and cim_delay_mc at 45 corners and 40 samples, met with the sized multiplier and keeper (206.3 ps at ss_1p08_27, doc/attempts/cim4t2t/area_3.md); the narrow_multiplier fault (signoff/cim.4t2t.toml) makes the row fail; array_cim is open
    * - R3
      - Read disturb measured with the cell's own bitline load, and sf_1p08_85 missing from the array corners
      - high
@@ -39,7 +42,7 @@ The S cases were run as plain-schematic probes with the first sizing
      - Hold needs 3 um access devices, which do not fit 6.5 um2, and the search cannot see area
      - high
      - The generator gives the cell's bounding box from the sizes without drawing (elmsize.layout.cim4t2t.area_um2), and the search ranks by it once every functional row is met. The study (doc/sizing_study.rst) measured the window: hold with mismatch at fs_1p32_85 needs 11.7/0.34 um access devices, and the chosen sizing draws 43.20 um2 with every other row met. Three recorded attempts (10.63, 18.72 and 43.20 um2) show the area row out of reach; the standby word line and the NWell bias are reported as options with the width and area each allows, and not used.
-     - tests/test_layout.py (area function equal to the drawn box); signoff area row, pending with its figure and the three records (doc/attempts); doc/sizing_study.rst
+     - tests/test_layout.py (area function equal to the drawn box); signoff area row, pending with its figure and the three records (doc/attempts/cim4t2t); doc/sizing_study.rst
    * - R5
      - A rotating dummy row or mirrored rows break the rotating product bus
      - high
@@ -223,7 +226,7 @@ plain-schematic probes of the plan's sizes. The findings and what was done:
    * - V6
      - A row that leaves the ranking can be made as bad as the search likes, and the bounds file is a second place to declare it
      - medium
-     - Not taken: a row shown out of reach leaves the ranking as the architecture says, and the search prints its figure beside the best attempt's. The bounds file holds only rows of the locked table, whose out_of_reach cannot be written in the project, with their three records. No first-tier row left the ranking in the chosen search
+     - Not taken: a row shown out of reach leaves the ranking as the architecture says, and the search prints its figure beside the best attempt's. The locked table's area row now names its three records itself, and the bounds file lists no row. No first-tier row left the ranking in the chosen search
      - the search's closing table; tests/test_sizing.py (three records required)
    * - V7
      - One ngspice process for all corners saves little CPU, and a missing figure could pass or shift silently
@@ -260,3 +263,128 @@ plain-schematic probes of the plan's sizes. The findings and what was done:
      - low
      - The hand equations characterise each device at its own width and again at the solved access width, at the corner's own supply
      - tests/test_hand.py
+
+Review of the restorer strip and the precharge row
+--------------------------------------------------
+
+Before the strip, the precharge row and the full column were drawn, one
+reviewer who had no part in them read the requirements, the review rounds, the
+locked table and the plan, checked the plan's numbers against the kit's DRC
+deck with a drawn probe, and ran plain-schematic ngspice probes of the
+restorer at ss_1p08_m40 and fs_1p08_m40. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Finding
+     - Severity
+     - Taken
+     - Covered by
+   * - P1
+     - Crossing the inputs of two identical restorers might only rename nets, which a matcher that goes by topology would pass
+     - high
+     - Checked: signoff's lvs matches ports by name. With the crossed generator the strip also shorts PL_3 to PN_3, and a schematic of the column with PN_2 and PN_3 exchanged and nothing else changed failed lvs with "nets wired differently" (a copy of the working tree)
+     - the strip_crossed_inputs [[fault]] entry of signoff/cim.toml (lvs of cim4t2t_column8_full); tests/test_strip.py reads the crossing from the drawn strip's connectivity
+   * - P2
+     - In the array a dummy row sits between the strip and row 0 and between row 7 and the precharge row, and its outer edge carries an NWell to the edge, not a substrate tie: the strip's NWell 0.39 um from it breaks NW.b (0.62 um)
+     - high
+     - Both parts keep the larger of NW.f from a tie (0.15 + 0.24 um) and NW.b from an NWell edge (0.62 um), so one strip and one precharge row serve both edges; a listed tile puts each against a row of the other orientation
+     - signoff drc and lvs of cim4t2t_ends and of cim4t2t_column8_full; the sweep
+   * - P3
+     - The plan left out the lock, the records, the review rows, the layout document, the tests and the timing
+     - high
+     - Each is part of the change
+     - this document, doc/layout.rst, tests/test_strip.py
+   * - P4
+     - Cell names must follow the variant
+     - medium
+     - Every new cell and the fault are written with ${cell}
+     - signoff/cim.toml
+   * - P5
+     - Every product path carries the strip's wire, and with tracks that run the whole column the restorer order only decides which product line runs furthest into the strip
+     - medium
+     - Taken as stated: the order is kept (restorer 7 nearest the column) and no longer claimed to shorten the longest line. PL_0 runs 30.0 um into the strip. The loads of the cell benches leave this out until the array is extracted
+     - elmsize:array_loads in signoff/pending, with the CIM delay of the scaled track
+   * - P6
+     - LVS alone does not show that the inverter is the kit's own cell
+     - medium
+     - The strip references the kit's cell read from its GDS and writes only that cell and its own top
+     - tests/test_strip.py (eight references to sg13g2_inv_1, geometry equal to the kit's, no other cell)
+   * - P7
+     - The kit cell's labels A, Y, VDD and VSS repeat in every instance
+     - low
+     - Checked: lvs of the strip and the column passes with them
+     - signoff lvs
+   * - P8
+     - The tie and NWell interfaces sit exactly at their rules
+     - low
+     - Derived from the kit's rule values (kit.rule) instead of typed numbers
+     - signoff drc of every listed cell and of five sweep cases
+   * - P9
+     - Metal2 pads of 0.29 um on the A and Y vias would clear each other by 0.2125 um only
+     - low
+     - The pads are 0.20 x 0.72 um and clear each other by 0.30 um
+     - signoff drc
+   * - P10
+     - A search range on the precharge width lets it drift, and the read bench should read its length too
+     - low
+     - Kept as a search parameter (1.0 to 4.0 um), as a device of the sizing; the read bench reads both w and l of mpc from the sizes file
+     - sizes/cim4t2t.bounds.toml; tests/test_strip.py
+
+Round 3 of the design review
+----------------------------
+
+The ids of this section are the design review's own and are not those of the
+review of the floor plan above. Round 3 read the third edition of the plan
+before the array was drawn. One plain-schematic probe of the restorer with a
+keeper was run for U5, and the other figures follow from the plan's own rates
+(the design review, round 3). U1a and U1b came after the round from
+simulations on new seeds, not from a reviewer (the design review, after
+round 3). The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Finding
+     - Severity
+     - Taken
+     - Covered by
+   * - U1
+     - The array's hold row with mismatch is expected to fail, and the search cannot see it. With 16 of 1000 mismatch cells over 120 mV at fs_1p32_85, the 128 cells of an array_hold_mc_hot sample all hold with a probability of about 13 %. A 2.3-sigma screen aims at about 1 % failing cells and still gives only about 25 % (the design review, round 3).
+     - high
+     - None yet. The search's shifted hold run is still at 2.3 sigma (SHIFT_SIGMA in elmsize/sizing/search.py), and hold_mc_hot is judged on its 40 samples in the full runs. The fix of the architecture, third edition, as U1a amends it, is a screen at about 4 sigma and acceptance for hold only when at least 4000 samples at fs_1p32_85, on seeds that the search did not use, show none over 120 mV. The access devices may grow for it, and no limit is eased.
+     - open (array_hold_mc_hot comes with the array, and the acceptance run and a test of the screen at the new sigma with the next attempt of the sizing study). tests/test_sizing.py covers the shifted run at 2.3 sigma only.
+   * - U2
+     - The CPU budgets fill the 2-core hour before any layout check runs. Cell benches (2 x 15), array benches (2 x 40) and faults (10) come to 120 CPU-minutes, all that two cores give in 60 minutes, with drc, lvs, pex, installs and tests not budgeted (the design review, round 3).
+     - high
+     - None yet in .ci/run, which prints only its total time. The architecture, third edition, asks for 60 minutes on 2 cores as well as on 8, and at most 100 CPU-minutes in all (install, build and tests 10, drawn checks 10, cell benches 12 a variant, array benches 22 a variant, faults 10).
+     - open (the array benches, and .ci/run timed on 8 cores and under taskset on 2 with each item's time). The CI run of commit b4ed0a9 on 8 cores used 17.3 CPU-minutes in 212 s for the whole of .ci/run (doc/cell_results.rst).
+   * - U3
+     - The spec twin of the Q/QB short alone exceeds the fault budget. It reruns the extracted array pattern at three corners, which at the proxy rate of round 1 (267 to 432 CPU-s for 80 ns) takes 13 to 22 CPU-minutes against 10 for all faults (the design review, round 3).
+     - medium
+     - None yet, because the Q/QB short fault waits for the array. The architecture, third edition, lets the lvs entries catch the short on every landing and gives the twin release = true unless its timed cost fits the fault budget, with the timed figure as its reason.
+     - open (the lvs [[fault]] entries of the Q/QB short and the twin's timed run come with the array)
+   * - U4
+     - Loads taken from the array's extraction would not be rebuilt in CI. The cell benches are rendered from the committed loads and nothing compares them, so an array change that lengthens a track (about 28 ps per fF at ss_1p08_m40) passes unseen at the 42 corners that only the cell rows cover (the design review, round 3).
+     - medium
+     - ``make build`` derives the loads again into build/loads/cim4t2t.toml with ``elmsize loads``, from the drawn and extracted cell, its pitch and the other cells' pin capacitance. The [[rebuilt]] entry of signoff/cim.toml holds loads/cim4t2t.toml to that copy, so a committed file that no longer fits the sizes fails. The product track is still scaled per um from the extraction of cim4t2t_column8 of commit 4caba2b, because the array is not drawn.
+     - the [[rebuilt]] entry in the signoff run of .ci/run. tests/test_cellloads.py (the tables scale with the pitch and the pins, and a cell twice as tall doubles the track's coupling). The loads from the array's extraction and a test of the loads writer on a column one row taller are open.
+   * - U5
+     - With a keeper on PL the narrowed-multiplier fault can stall instead of slowing. In the design review's probe, MPM 0.15/0.39 um with a 0.15/1 um keeper left PL at 0.24 V at ss_1p08_m40, so the restorer output never crossed 50 %. A delay measure that needs a crossing then fails the run, and a failed run is no catch.
+     - medium
+     - The cell cim bench prints the evaluation's length, a lower bound of the delay, when the restorer output is still high at its end (benches/cim.sp.j2). A stalled product line therefore fails cim_delay (at most 250 ps) by its figure. The array CIM bench is to do the same.
+     - tests/test_bench_measures.py (a restorer output that never falls reads the evaluation's length, 1348 ps, with one level error). The narrow_multiplier [[fault]] entry of signoff/cim.4t2t.toml (MPM 0.15/0.45 um with the committed 0.15/2.15 um keeper) stalls: in the faults check of the working tree of issue 16 its copy read 1346.9 ps, the evaluation's length, at every corner, and spec:cim_delay failed by that figure. A bench test with the faulted sizes and the committed keeper, and array_cim, are open.
+   * - U1a
+     - A 3.2-sigma screen still leaves the 4000-sample acceptance failing. A sizing at the 3.2-sigma point fails about 7e-4 of its cells, so an acceptance run finds none of 4000 over 120 mV in only about 6 % of runs. The probes on new seeds failed one cell of 4000 at 20 um and at 24 um of access (the design review, after round 3).
+     - high
+     - None yet. The architecture, third edition, moves the screen to about 4 sigma, which needs about 28 um of access with 0.25/0.13 um drivers (the design review, after round 3, whose probe at 28 um failed one cell of 4000, with a driver drawn 4.33 sigma low). The search still screens at 2.3 sigma, and its bounds hold the access width to 20 um.
+     - open (the next attempt of the sizing study, with a test of the screen at 4 sigma and the recorded acceptance run of 4000 samples at fs_1p32_85)
+   * - U1b
+     - The kit's PMOS model loses its off current on wide fingers. At fs_1p32_85 with 0.1 V across it, an lv PMOS of 0.34 um length carries about 40 pA/um up to 14 um a finger, 17 pA/um at 20 um and 3.5 pA/um at 28 um (the design review, after round 3). A 28 um access device drawn as one finger would leak about a tenth of what it should, so hold would fail and bitline_low would pass for the wrong reason.
+     - high
+     - No drawn PMOS finger is wider than 10 um. The generator draws each access device in one or two fingers and now refuses a one-finger plan whose finger would exceed 10 um. The search's bounds hold the access width to 20 um (sizes/cim4t2t.bounds.toml), two fingers of 10 um, and the committed sizing draws two fingers of 5.85 um (doc/sizing_study.rst). Splitting into more fingers for access beyond 20 um is not drawn yet.
+     - tests/test_layout.py (no drawn PMOS finger wider than 10 um). The access bounds of sizes/cim4t2t.bounds.toml.

@@ -57,7 +57,7 @@ each bitline, 500 fF on the word line and a product track of 78.8 um with
 area is met. The figures below are those of ``make attempt-area_3`` on commit
 44f48ab, signoff run on this sizing in a copy of the project.
 
-.. list-table:: Worst figures of the chosen sizing, signoff on the extracted cell (doc/attempts/area_3.md)
+.. list-table:: Worst figures of the chosen sizing, signoff on the extracted cell (doc/attempts/cim4t2t/area_3.md)
    :header-rows: 1
 
    * - Row
@@ -146,11 +146,10 @@ worst normalised margin, and only when nothing fails by the drawn area, which
 the generator gives without drawing. A row with a limit of zero counts minus
 one for each error. In the ranking a row counts as met only with 2 % of its
 limit to spare (below). The best three are run at all 45 corners and 40
-samples at each Monte Carlo corner, and the best of them is written. A row of
-the locked table that three recorded attempts show out of reach is listed in
-the bounds file; an own row would carry out_of_reach in signoff/cim.toml. Such
-a row leaves the ranking and the search prints its figure beside the best
-attempt's.
+samples at each Monte Carlo corner, and the best of them is written. A row
+whose out_of_reach names three recorded attempts, in the locked limits or in
+signoff/cim.toml, leaves the ranking, and the search prints its figure beside
+the best attempt's.
 
 Loads follow the cell
 ^^^^^^^^^^^^^^^^^^^^^
@@ -665,15 +664,15 @@ that cell (``make attempt-NAME``):
      - Sizing
      - Area (um2)
      - Rows that fail besides area
-   * - doc/attempts/area_1
+   * - doc/attempts/cim4t2t/area_1
      - every device at the kit's least size, the floor of the floor plan
      - 10.63
      - hold 1099 mV, hold_mc 264 mV, hold_mc_hot 1320 mV, bitline_low 1315 mV, cim_delay 618 ps, cim_delay_mc 482 ps
-   * - doc/attempts/area_2
-     - the search with the access devices held to at most 3 um (doc/attempts/area_2.bounds.toml, 63 trials from doc/attempts/area_2.start.toml)
+   * - doc/attempts/cim4t2t/area_2
+     - the search with the access devices held to at most 3 um (doc/attempts/cim4t2t/area_2.bounds.toml, 63 trials from doc/attempts/cim4t2t/area_2.start.toml)
      - 18.72
      - hold_mc_hot 527 mV, bitline_low 206 mV
-   * - doc/attempts/area_3
+   * - doc/attempts/cim4t2t/area_3
      - the chosen sizing
      - 43.20
      - none
@@ -685,8 +684,8 @@ Held to 3 um, the best cell misses hold_mc_hot by a factor of 4.4 and
 bitline_low by 72 %. The access devices that meet hold_mc_hot (about 11 to
 12 um) make the PMOS band 5.9 um tall, which is where the 43 um2 come from.
 The area row therefore loses against the functional rows. The locked row's
-out_of_reach cannot be written in the project, so sizes/cim4t2t.bounds.toml
-and signoff/pending name the three records.
+out_of_reach names the three records (doc/attempts/cim4t2t/area_1.md to
+area_3.md), and signoff/pending keeps the row with its best figure.
 
 Search time
 -----------

@@ -11,8 +11,7 @@ TEMPLATES = ROOT / "benches"
 BENCHES = ("hold", "read", "write", "cim", "drift", "bitline_low")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-# bench devices that stand for the array's periphery
-PRECHARGE_W = 2.0
+# the write driver stands for the array's periphery; the precharge PMOS is the sizes file's mpc, as drawn
 DRIVER_W = 1.0
 
 # event times of the benches, in seconds
@@ -83,7 +82,6 @@ def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start
         "temp": chosen.temp if corner else None,
         "seed": seed,
         "loads": loads,
-        "precharge_w": PRECHARGE_W,
         "driver_w": DRIVER_W,
         "read_offset": sizes.read_offset_v,
         "sense_ns": READ_SENSE_NS,

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import benches, kit, loads, netlist, results, sizes, spice
 from .layout import build as layout_build
+from .layout import full_column, precharge, strip
 from .layout.cim4t2t import LayoutError
 from .sizing.rows import RowsError
 from .sizing.search import SearchError
@@ -51,6 +52,9 @@ def command_build(args):
     block = layout_build.block_name(cell)
     (out / "cells" / f"{block}.spice").write_text(layout_build.block_schematic(cell))
     print(f"{tile}, {column}, {block}: layouts and schematics")
+    strip_plan = full_column.write(loaded, chosen_kit, cell, out / "gds", out / "cells")
+    print(f"{strip.name_of(cell)}, {precharge.name_of(cell)}, {full_column.name_of(cell)}: layouts and schematics "
+          f"(strip {strip_plan.height:.2f} um tall)")
     print(f"{cell}: {layout_plan.width:.3f} x {layout_plan.height:.3f} um pitch, "
           f"bounding box {layout_plan.area:.3f} um2, bus pitch {layout_plan.pitch:.3f} um, "
           f"access devices in {layout_plan.fingers} finger(s), nwell tie {layout_plan.tie}")
@@ -80,7 +84,7 @@ def command_size(args):
     # the search derives each candidate's loads from its own extraction unless a loads file is given
     loads_path = Path(args.loads) if args.loads else (ROOT / "loads" / f"{cell}.toml" if args.schematic else None)
     rows, _ = rows_module.load()
-    leave = rows_module.out_of_reach(bounds=bounds.out_of_reach)
+    leave = rows_module.out_of_reach(bounds=bounds.out_of_reach, variables={"variant": variant})
     fixed = search_module.load_candidates(args.candidates) if args.candidates else []
     corners = search_module.screen_corners(bounds, start.record, rows)
     from .sizing import hand
@@ -144,7 +148,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="elmsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (
-        ("build", command_build, "render the schematics and the bench decks and draw the layout, its 3x3 tile, its 8-row column and two such columns side by side"),
+        ("build", command_build, "render the schematics and the bench decks and draw the layout, its 3x3 tile, its 8-row column, two such columns side by side, the restorer strip, the precharge row and the full column"),
     ):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--variant", default="4t2t")

@@ -9,10 +9,10 @@ class SizesError(Exception):
 
 
 DEVICES = {
-    "4t2t": ("mn1", "mn2", "mp1", "mp2", "mpm", "mnm", "mnr", "mnk"),
+    "4t2t": ("mn1", "mn2", "mp1", "mp2", "mpm", "mnm", "mnr", "mnk", "mpc"),
 }
 KINDS = {"mn1": "nmos", "mn2": "nmos", "mp1": "pmos", "mp2": "pmos", "mpm": "pmos", "mnm": "nmos", "mnr": "nmos",
-         "mnk": "nmos"}
+         "mnk": "nmos", "mpc": "pmos"}
 TOP_KEYS = {"variant", "kit", "generated_by", "source", "device", "operation", "search"}
 OPERATION_KEYS = {"read_offset_v": (0.2, 1.0)}
 MIN_W = 0.15

@@ -221,3 +221,33 @@ def test_access_finger_an_odd_number_of_grid_steps_wide_keeps_its_cuts_square(dr
         (x0, y0), (x1, y1) = polygon.bounding_box()
         side = sizes_of[polygon.layer]
         assert abs(x1 - x0 - side) < 1e-6 and abs(y1 - y0 - side) < 1e-6, (polygon.layer, x0, y0, x1, y1)
+
+
+def _pmos_fingers(cell):
+    """channel width of every drawn PMOS gate: poly over active inside the NWell, along the gate"""
+    def shapes(layer, datatype=0):
+        return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+    gates = gdstk.boolean(gdstk.boolean(shapes(5), shapes(1), "and"), shapes(31), "and")
+    return [float(polygon.bounding_box()[1][1] - polygon.bounding_box()[0][1]) for polygon in gates]
+
+
+@pytest.mark.parametrize("path", [ROOT / "sizes" / "cim4t2t.toml"] + SWEEP, ids=lambda path: path.stem)
+def test_no_drawn_pmos_finger_is_wider_than_ten_um(path):
+    cell, _ = cim4t2t.draw(sizes.load(path), KIT)
+    fingers = _pmos_fingers(cell)
+    assert fingers and max(fingers) <= cim4t2t.PMOS_FINGER_MAX + 1e-9
+
+
+def test_an_access_device_over_ten_um_is_drawn_in_two_fingers(drawn):
+    loaded, _, _ = drawn
+    for width, fingers in ((10.0, {1, 2}), (10.05, {2}), (20.0, {2})):
+        changed = dict(loaded.devices)
+        for name in ("mp1", "mp2"):
+            changed[name] = dataclasses.replace(changed[name], w=width)
+        sized = dataclasses.replace(loaded, devices=changed)
+        assert {layout.fingers for layout in cim4t2t._choices(sized)} == fingers
+    cell, _ = cim4t2t.draw(sized, KIT)
+    assert max(_pmos_fingers(cell)) == pytest.approx(10.0)
+    changed["mpm"] = dataclasses.replace(changed["mpm"], w=10.05)
+    with pytest.raises(cim4t2t.LayoutError, match="MPM"):
+        cim4t2t.plan(dataclasses.replace(loaded, devices=changed))

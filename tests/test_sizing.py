@@ -130,6 +130,35 @@ def test_out_of_reach_needs_three_records():
         rows.out_of_reach(bounds={"area": ["doc/attempts/one.toml"]})
 
 
+def test_out_of_reach_records_of_the_locked_area_row_name_the_variant():
+    assert rows.out_of_reach()["area"] == tuple(f"doc/attempts/cim4t2t/area_{k}.md" for k in (1, 2, 3))
+    other = rows.out_of_reach(variables={"variant": "6t2t"})["area"]
+    assert other[0] == "doc/attempts/cim6t2t/area_1.md"
+
+
+def test_out_of_reach_variables_that_name_each_other_fail(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "cim.toml").write_text(
+        '[vars]\na = "$b"\nb = "$a"\n[[spec]]\nname = "area"\nfigure = "x.y"\nmax = 1\n'
+        'out_of_reach = ["$a/1.md", "$a/2.md", "$a/3.md"]\n')
+    with pytest.raises(rows.RowsError, match="loop"):
+        rows.out_of_reach(root=tmp_path)
+
+
+def test_attempt_figure_reads_the_sizes_file_beside_each_record(tmp_path):
+    folder = tmp_path / "doc" / "attempts" / "cim4t2t"
+    folder.mkdir(parents=True)
+    text = (ROOT / "sizes" / "cim4t2t.toml").read_text()
+    for name, worst in (("area_1", 130.0), ("area_2", 80.0), ("area_3", 95.0)):
+        changed = text.replace("[search.rows.hold]\nworst = 17.204", f"[search.rows.hold]\nworst = {worst}")
+        assert changed != text
+        (folder / f"{name}.toml").write_text(changed)
+    records = [f"doc/attempts/cim4t2t/area_{k}.md" for k in (1, 2, 3)]
+    assert search.attempt_figure(records, row(), root=tmp_path) == 80.0
+    assert search.attempt_figure(list(reversed(records)), row(), root=tmp_path) == 80.0
+    assert search.attempt_figure(["doc/attempts/cim4t2t/missing.md"], row(), root=tmp_path) is None
+
+
 # the search's runs
 
 def test_screen_and_full_points():

@@ -1,6 +1,7 @@
 """The generator sweep, judged by signoff: make sweep draws every sizing of
 tests/cases/sweep and runs signoff's drc and lvs on the cell, its 3x3
-tile and its 8-row column. This test reads only the report.json of each run."""
+tile, its 8-row columns, the restorer strip, the precharge row and the full
+column. This test reads only the report.json of each run."""
 import json
 import os
 import subprocess
@@ -11,8 +12,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted(path.stem for path in (ROOT / "tests" / "cases" / "sweep").glob("*.toml"))
 CHECKS = ("drc", "lvs")
-# cases that fail stay in, listed here with what signoff said; none fails now
+CELL_PARTS = ("cim4t2t", "cim4t2t_tile3x3", "cim4t2t_column8", "cim4t2t_column8x2")
+COLUMN_PARTS = ("cim4t2t_precharge", "cim4t2t_strip", "cim4t2t_column8_full", "cim4t2t_ends")
+# cases that fail stay in, listed here with what signoff said
 MISSES = {}
+COLUMN_MISSES = {
+    "narrow_access": "elmsize build refuses the strip: the keeper, the reset device and the reset strap need a "
+                     "3.765 um column beside the kit inverter, and this cell's is 3.72 um, so the strip, the full "
+                     "column and the ends tile are missing files",
+}
 
 
 @pytest.fixture(scope="module")
@@ -37,9 +45,25 @@ def test_every_case_is_in_the_sweep():
     for case in CASES
 ])
 def test_signoff_passes_drc_and_lvs_on_the_cell_its_tile_and_its_column(reports, case):
-    report = json.loads(reports[case].read_text())
-    assert report["verdict"] == "PARTIAL"
+    _judge(reports[case], CELL_PARTS)
+
+
+@pytest.mark.signoff
+@pytest.mark.parametrize("case", [
+    pytest.param(case, marks=pytest.mark.xfail(reason=COLUMN_MISSES[case], strict=True))
+    if case in COLUMN_MISSES else case
+    for case in CASES
+])
+def test_signoff_passes_drc_and_lvs_on_the_strip_the_precharge_row_and_the_full_column(reports, case):
+    _judge(reports[case], COLUMN_PARTS)
+
+
+def _judge(path, parts):
+    report = json.loads(path.read_text())
     for check in CHECKS:
-        assert report["checks"][check]["status"] == "pass", (check, report["checks"][check]["items"])
-        names = {item["name"] for item in report["checks"][check]["items"]}
-        assert {"cim4t2t", "cim4t2t_tile3x3", "cim4t2t_column8"} <= names, check
+        items = report["checks"][check]["items"]
+        for part in parts:
+            # a failing drc item is named after the part and the rule (cim4t2t_strip/M1.d)
+            found = [item for item in items if item["name"] == part or item["name"].startswith(f"{part}/")]
+            assert found, (check, part, "not judged")
+            assert all(item["status"] == "pass" for item in found), (check, part, found)

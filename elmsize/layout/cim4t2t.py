@@ -23,6 +23,10 @@ VIA = 0.19
 VIA_ENDCAP = 0.05
 ENDCAP = 0.18
 
+# the kit's lv PMOS model loses most of its off current on fingers much wider than this, which would make hold
+# look worse and bitline_low better than the device is
+PMOS_FINGER_MAX = 10.0
+
 # floor-plan choices
 TRACKS = 8
 BUS_MIN_PITCH = 0.455
@@ -64,6 +68,11 @@ class Plan:
     bus_x: list = field(default_factory=list)
     strap_y: float = 0.0
     overhang: float = OVERHANG
+    # x of the vertical Metal2 lines that the strip and the precharge row continue
+    vdd_x: float = 0.0
+    vss_x: float = 0.0
+    bl_x: float = 0.0
+    blb_x: float = 0.0
 
     @property
     def pitch(self):
@@ -275,8 +284,15 @@ class _Layout:
 
 
 def _choices(sizes):
+    if sizes["mpm"].w > PMOS_FINGER_MAX + 1e-9:
+        raise LayoutError(f"{sizes.path}: the multiplier's pass device MPM is drawn as one finger, and "
+                          f"{sizes['mpm'].w:g} um is wider than {PMOS_FINGER_MAX} um")
     layouts, reasons = [], []
     for fingers in (1, 2):
+        widest = max(sizes["mp1"].w, sizes["mp2"].w) / fingers
+        if widest > PMOS_FINGER_MAX + 1e-9:
+            reasons.append(f"{fingers} finger(s): a {widest:g} um PMOS finger is wider than {PMOS_FINGER_MAX} um")
+            continue
         for tie in ("above", "end"):
             for resolve in ("raise", "shift"):
                 try:
@@ -292,9 +308,14 @@ def _best(sizes):
     return min(_choices(sizes), key=lambda lay: (round(lay.width * (lay.height + OVERHANG), 4), lay.fingers))
 
 
+def _plan_of(lay):
+    return Plan(lay.width, lay.height, lay.fingers, lay.tie, track_x(lay.width), lay.y_strap,
+                vdd_x=lay.x_vdd, vss_x=lay.x_vss, bl_x=snap(lay.mp1.column("BL").x),
+                blb_x=snap(lay.mp2.column("BLB").x))
+
+
 def plan(sizes):
-    lay = _best(sizes)
-    return Plan(lay.width, lay.height, lay.fingers, lay.tie, track_x(lay.width), lay.y_strap)
+    return _plan_of(_best(sizes))
 
 
 def area_um2(sizes):
@@ -312,8 +333,7 @@ def draw(sizes, kit, name="cim4t2t"):
     _wells(d, lay, width, height)
     _upper(d, lay, width, height)
     d.rect("prBoundary", 0, 0, width, height)
-    layout_plan = Plan(width, height, lay.fingers, lay.tie, track_x(width), lay.y_strap)
-    return d.cell(name), layout_plan
+    return d.cell(name), _plan_of(lay)
 
 
 def _poly(d, lay):

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .draw import count_fit, snap, spread
+from .draw import Drawing, count_fit, snap, spread
 
 CONTACT = 0.16
 CONTACT_SPACE = 0.18
@@ -56,6 +56,20 @@ def column_lengths(width):
     dogbone = width < TAB - 1e-9
     gap = ACTIV_ENCLOSURE + TAB_TO_GATE if dogbone else CONTACT_TO_GATE
     return dogbone, ACTIV_ENCLOSURE + CONTACT + gap, gap + CONTACT + gap
+
+
+def vertical_strip(drawing, sequence, x_centre, y0, width, length):
+    """strip() turned by 90 degrees: the diffusion runs up from y0 and the gates lie across it, with
+    sequence read from the bottom. Returns the strip in the turned frame: a column's x is its contact
+    row's y, its contacts are x positions, and a gate's x0 and x1 are its bottom and top."""
+    turned = Drawing(None)
+    found = strip(turned, sequence, y0, -x_centre, width, length)
+    for layer, boxes in turned.shapes.items():
+        for u0, v0, u1, v1 in boxes:
+            drawing.rect(layer, -v1, u0, -v0, u1)
+    columns = [Column(c.net, c.x, sorted(-y for y in c.contacts), -c.y1, -c.y0) for c in found.columns]
+    gates = [Gate(g.net, g.x0, g.x1, -g.y1, -g.y0) for g in found.gates]
+    return Strip(columns, gates, found.x0, found.x1, -found.y1, -found.y0)
 
 
 def strip(drawing, sequence, x0, centre, width, length, extra=None, margin=ACTIV_ENCLOSURE, ends=None):

@@ -8,6 +8,7 @@ from pathlib import Path
 from .. import benches, loads as loads_module, netlist, spice
 from ..layout import build as layout_build
 from ..layout import cim4t2t as generator
+from ..layout import precharge, strip
 from . import cellloads, rows as rows_module
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -170,6 +171,9 @@ class Candidate:
         schematic = self.folder / "cells" / f"{self.cell}.spice"
         schematic.write_text(netlist.render_cell(self.sizes, f"{self.cell}.spice.j2"))
         layout_plan = layout_build.write_cell(self.sizes, self.kit, self.cell, self.folder / "gds")
+        # the column's strip and precharge row must fit the cell's pitch too
+        strip.plan(self.sizes, self.kit, layout_plan)
+        precharge.plan(self.sizes, self.kit, layout_plan)
         if not self.extracted:
             if self.loads is None:
                 raise EvaluateError("a schematic candidate needs a loads file")

@@ -44,9 +44,14 @@ def _read(path):
 
 
 def _expand(text, variables):
-    for name, value in sorted(variables.items(), key=lambda item: -len(item[0])):
-        text = text.replace(f"${{{name}}}", str(value)).replace(f"${name}", str(value))
-    return text
+    # a variable may name another (cell = "cim$variant"), so expand until none is left
+    names = sorted(variables, key=len, reverse=True)
+    for _ in range(len(variables) + 1):
+        if not any(f"${name}" in text or f"${{{name}}}" in text for name in names):
+            return text
+        for name in names:
+            text = text.replace(f"${{{name}}}", str(variables[name])).replace(f"${name}", str(variables[name]))
+    raise RowsError(f"{text!r}: the configuration's variables name each other in a loop")
 
 
 def _gather(path, root, variables=None):
@@ -96,15 +101,17 @@ def load(config=None, root=ROOT):
     return rows, corners
 
 
-def out_of_reach(config=None, root=ROOT, bounds=None):
-    """Rows that leave the ranking: own rows with out_of_reach in the configuration, and rows of the locked
-    table that the bounds file lists with their three records."""
+def out_of_reach(config=None, root=ROOT, bounds=None, variables=None):
+    """Rows that leave the ranking: rows with out_of_reach in the configuration or its locked limits, with
+    the configuration's variables expanded in the records' paths, and rows that a bounds file lists with
+    their three records. variables override the configuration's own, as signoff's -D does."""
     config = Path(config) if config else root / "signoff" / "cim.toml"
+    variables = {**_read(config).get("vars", {}), **(variables or {})}
     found = {}
     for table in _gather(config, root):
         for spec in table.get("spec", []):
             if spec.get("out_of_reach"):
-                found[spec["name"]] = tuple(spec["out_of_reach"])
+                found[spec["name"]] = tuple(_expand(record, variables) for record in spec["out_of_reach"])
     for name, records in (bounds or {}).items():
         found[name] = tuple(records)
     for name, records in found.items():

@@ -379,8 +379,9 @@ def attempt_figure(records, row, root=ROOT):
     """The best worst-figure of a row over the attempts' sizes files that record it; None if none does."""
     best = None
     for record in records:
-        path = root / record
-        if path.suffix != ".toml" or not path.exists():
+        # a signoff record (NAME.md) sits beside the sizes file of its attempt (NAME.toml)
+        path = (root / record).with_suffix(".toml")
+        if not path.exists():
             continue
         entry = sizes_module.load(path).record.get("rows", {}).get(row.name, {})
         value = entry.get("worst") if isinstance(entry, dict) else None

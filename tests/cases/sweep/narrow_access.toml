@@ -11,6 +11,7 @@ mpm = { w = 0.3, l = 0.13 }
 mnm = { w = 0.15, l = 0.13 }
 mnr = { w = 0.3, l = 0.13 }
 mnk = { w = 0.15, l = 1.0 }
+mpc = { w = 2, l = 0.13 }
 
 [operation]
 read_offset_v = 0.50
