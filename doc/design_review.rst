@@ -377,7 +377,7 @@ round 3). The findings and what was done:
      - With a keeper on PL the narrowed-multiplier fault can stall instead of slowing. In the design review's probe, MPM 0.15/0.39 um with a 0.15/1 um keeper left PL at 0.24 V at ss_1p08_m40, so the restorer output never crossed 50 %. A delay measure that needs a crossing then fails the run, and a failed run is no catch.
      - medium
      - The cell cim bench prints the evaluation's length, a lower bound of the delay, when the restorer output is still high at its end (benches/cim.sp.j2). A stalled product line therefore fails cim_delay (at most 250 ps) by its figure. The array CIM bench is to do the same.
-     - tests/test_bench_measures.py (a restorer output that never falls reads the evaluation's length, 1348 ps, with one level error). The narrow_multiplier [[fault]] entry of signoff/cim.4t2t.toml (MPM 0.15/0.45 um with the committed 0.15/2.15 um keeper) stalls: in the faults check of the working tree of issue 16 its copy read 1346.9 ps, the evaluation's length, at every corner, and spec:cim_delay failed by that figure. A bench test with the faulted sizes and the committed keeper, and array_cim, are open.
+     - tests/test_bench_measures.py (a restorer output that never falls reads the evaluation's length, 1348 ps, with one level error). The narrow_multiplier [[fault]] entry of signoff/cim.4t2t.toml (MPM 0.15/0.45 um with the committed 0.15/2.15 um keeper) stalls: in the faults check of the CI run of commit 428a918 its copy read 1346.9 ps, the evaluation's length, at every corner, and spec:cim_delay failed by that figure. A bench test with the faulted sizes and the committed keeper, and array_cim, are open.
    * - U1a
      - A 3.2-sigma screen still leaves the 4000-sample acceptance failing. A sizing at the 3.2-sigma point fails about 7e-4 of its cells, so an acceptance run finds none of 4000 over 120 mV in only about 6 % of runs. The probes on new seeds failed one cell of 4000 at 20 um and at 24 um of access (the design review, after round 3).
      - high

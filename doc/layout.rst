@@ -214,10 +214,134 @@ another 0.80 um under logic rules. No sizing of this floor plan meets the area
 row. The access devices that hold needs with mismatch (11.7/0.34 um, chosen
 by the sizing search) make the committed cell 43.20 um2 (doc/sizing_study.rst).
 
+Restorer strip
+--------------
+
+elmsize/layout/strip.py draws the eight restorers of one column below its
+bottom edge. Each restorer has a kit row of its own, 3.78 um high, with the
+kit's VSS and VDD rails (Metal1, 0.44 um) drawn across the column's width so
+that the strips of neighbouring columns abut. Rows are mirrored in pairs and
+share their rails. The top row has its VDD rail on top, and restorer 7 is in
+the top row, restorer 0 in the bottom one.
+
+Each row holds the kit's sg13g2_inv_1, placed as a reference to the cell read
+from the kit's GDS at x = 0.24 um, so that its NWell starts on the column's
+left edge. Beside it, in the substrate and 0.31 um clear of the inverter's
+NWell (NW.d), stand the keeper MNK and the reset device MNR, both drawn with
+vertical diffusion and their sources on the VSS rail. The keeper's long gate
+runs up the row, which limits its length to 2.285 um (the search's bound is
+2.25 um). The keeper's gate contact on its left is joined in Metal1 to the
+inverter's output Y, and the reset's gate contact on its right lands on a
+Metal2 PRST strap. The drains of both devices are joined on a Metal1 line
+0.545 um below the VDD rail's centre. A substrate tie (Activ and pSD with
+contacts) runs under the whole VSS rail, beside the kit cell's own.
+
+The product tracks come down from the column on their own positions and
+layers. Track k ends in restorer k's row in a via stack down to a Metal3 line,
+which a Metal2 jog joins to the inverter's input A and a second one to the
+drains. Below that line, the restorer's output leaves on a second Metal3 line
+to position k and runs down to the strip's bottom edge on the track's layer.
+Above its restorer a position carries PL_k, below it PN_k, so the strip's
+bottom edge presents PN_0 to PN_7 at the bus positions. In a mirrored row the
+input takes the lower of the two Metal3 lines, so that in the strip the input
+always lies above the output that leaves on the same position. Every track
+runs the column's full height, so the order of the restorers decides only
+which product line runs furthest into the strip: PL_0, 30.0 um.
+
+The strip continues the cell's Metal2 VDD and VSS straps. Where a strap of
+the cell would meet the restorer's jogs or the PRST strap, it is jogged in
+Metal2 across the gap above the first row to the nearest free place. A Metal3
+PRST line runs across the column on the bottom rail's centre line. The top
+row's NWell keeps 0.62 um (NW.b) from the strip's top edge and the strip is
+31.25 um tall (0.62 + 0.39 + 8 x 3.78 um). The same clearance serves below a
+core row, whose edge carries its substrate tie, and below a mirrored dummy row,
+whose edge carries an NWell.
+
+The strip needs room beside the inverter for the keeper, the reset device and
+the reset strap: 4.27 um of column with the committed sizes. The generator
+refuses a narrower column with the width it needs. Of the sweep cases only
+narrow_access (3.72 um) is refused.
+
+Precharge row
+-------------
+
+elmsize/layout/precharge.py draws one PMOS on each bitline above the column's
+top edge, of the size of mpc in the sizes file, which the read bench uses too
+(2.0/0.13 um). Each device has horizontal diffusion with its drain contact
+column at the bitline's x, so the Metal2 bitline comes straight up and drops a
+Via1 on it. The generator points the two devices away from each other where
+the column allows. Their gates reach down to contacts on a Metal1 PCH_N line
+across the column, 0.41 um above the edge. The sources rise in Metal1 to a
+VDD rail over an NWell tie at the top, where the cell's VDD strap lands. The
+NWell starts 0.62 um above the edge, for the same reason as the strip's, and
+the row is 3.80 um tall.
+
+Layers of the strip and the precharge row
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Direction
+   * - VDD, VSS
+     - Metal1 rails, and Metal2 straps that continue the cell's
+     - horizontal, and vertical
+   * - PL_k into the strip, PN_k out of it
+     - Metal4 at even positions, Metal5 at odd positions, on the bus's positions
+     - vertical
+   * - a restorer's input and output
+     - Metal3 lines in its row, Metal2 jogs to the pins
+     - horizontal, and vertical jogs
+   * - PRST
+     - Metal2 strap down the strip, Metal3 line on the bottom rail
+     - vertical, and horizontal
+   * - PCH_N
+     - Metal1 line across the precharge row
+     - horizontal
+   * - BL, BLB
+     - Metal2, continuing the cell's, up to the precharge drains
+     - vertical
+
+Ports of the full column
+------------------------
+
+cim4t2t_column8_full stacks the precharge row, the eight rows with their bus
+and taps, and the strip. Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and place
+   * - WL_0 to WL_7
+     - input
+     - Metal1, row k's word line
+   * - IN_0 to IN_7
+     - input
+     - Metal3, row k's input line
+   * - BL, BLB
+     - inout
+     - Metal2, the bitlines
+   * - PCH_N
+     - input
+     - Metal1, the precharge row's gate line (active low)
+   * - PRST
+     - input
+     - Metal3, the strip's bottom line
+   * - PN_0 to PN_7
+     - output
+     - Metal4 or Metal5 at bus position k, the strip's bottom edge; the restored product of row k, active low
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
 Checks of the drawn cell
 ------------------------
 
-Four cells are listed in signoff/cim.toml, each with a schematic that
+Eight cells are listed in signoff/cim.toml, each with a schematic that
 ``elmsize build`` generates from the same placement (build/cells/), so
 ``signoff run signoff/cim.toml`` runs the kit's DRC, LVS and pex on each:
 
@@ -234,17 +358,31 @@ Four cells are listed in signoff/cim.toml, each with a schematic that
      - eight rows as the array stacks them, with the eight tracks and their taps; PL_k is labelled on row k's Metal1 and on track k, so lvs shows that every row reaches its own track
    * - cim4t2t_column8x2
      - two such columns side by side, so that drc sees the bus of one column beside the next
+   * - cim4t2t_strip
+     - the restorer strip alone; lvs reads the kit's inverter from the kit's own netlist
+   * - cim4t2t_precharge
+     - the precharge row alone
+   * - cim4t2t_column8_full
+     - the precharge row, eight rows and the strip, with the column's ports
+   * - cim4t2t_ends
+     - the strip under a mirrored row and the precharge row over an unmirrored one, the NWell edges that the array's dummy rows bring
 
-In the signoff run of commit 4caba2b drc, lvs and pex passed on all four.
+In the signoff run of commit 4caba2b drc, lvs and pex passed on the first
+four, and in the CI run of commit 428a918 on all eight (the full column has
+82 devices, 30 ports and 150.6 fF of wiring in its c extraction).
 The generator sweep is judged the same way: ``make sweep`` draws each sizing
 of tests/cases/sweep into build/sweep/CASE and calls
 ``signoff run signoff/sweep.toml -D case=CASE --only drc,lvs`` on the cell,
-the tile and both columns. All six cases passed drc and lvs on commit
-4caba2b, and tests/test_sweep.py reads only each run's report.json. The
-project runs no DRC deck of its own and reads no DRC report.
+the tile, both columns, the strip, the precharge row, the full column and the
+ends tile. In the CI run of commit 428a918 all six cases passed on the cell,
+the tile and the columns, and five on the other four parts. The generator
+refuses narrow_access's strip (above), and tests/test_sweep.py lists that case
+as a miss. The test reads only each run's report.json. The project runs no DRC
+deck of its own and reads no DRC report.
 
-Two planted faults, each a patch in tests/faults whose first lines say that it
-is a deliberate test bug, were applied to clones of commit 4caba2b:
+Three planted faults, each a patch in tests/faults whose first lines say that
+it is a deliberate test bug, were applied to copies of the project (the first
+two to clones of commit 4caba2b):
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +396,9 @@ is a deliberate test bug, were applied to clones of commit 4caba2b:
    * - column_tap_swap.patch
      - row 2 tapped onto track 5 and row 5 onto track 2
      - lvs failed on both columns (ports PL_2 and PL_5 open), while drc passed
+   * - strip_crossed_inputs.patch
+     - restorer 2 takes track 3 and restorer 3 takes track 2
+     - lvs of the full column failed (port PN_3 joined to row 3's product line) in signoff's faults check of the CI run of commit 428a918, which runs it on every landing
 
 tests/test_bus.py reads the connectivity of a drawn column with KLayout: an
 8-row column joins row k's product line to track k and no other, a swapped or

@@ -202,6 +202,14 @@ def test_the_precharge_devices_point_away_from_each_other_in_either_order():
     assert [sequence for sequence, _ in swapped.devices] == [("BL", "PCH_N", "VDD"), ("VDD", "PCH_N", "BLB")]
 
 
+def test_precharge_devices_keep_the_active_space_between_them():
+    # pointing away from each other, the drain columns sit 0.15 um inside the facing ends, so the two
+    # diffusions clear Act.b (0.21 um) while the bitlines are at least 0.15 + 0.21 + 0.15 = 0.51 um apart
+    precharge.plan(COMMITTED, KIT, column_plan(5.36, 4.2, 4.9, bl_x=2.0, blb_x=2.51))
+    with pytest.raises(LayoutError, match=r"do not fit.*0\.205 um"):
+        precharge.plan(COMMITTED, KIT, column_plan(5.36, 4.2, 4.9, bl_x=2.0, blb_x=2.505))
+
+
 def test_precharge_devices_that_cannot_fit_are_refused():
     with pytest.raises(LayoutError, match="do not fit"):
         precharge.plan(COMMITTED, KIT, column_plan(2.0, 1.0, 1.5, bl_x=0.6, blb_x=1.2))
