@@ -6,7 +6,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup build signoff sweep test clean scorer-fault-build attempt-%
+.PHONY: setup build signoff sweep test clean scorer-fault-build attempt
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -51,15 +51,18 @@ scorer-fault-build: setup
 	$(PY) -m elmsize size --variant 4t2t --screen-only --candidates tests/cases/scorer/candidates.toml --seed 1 --jobs 4
 	$(PY) -m elmsize build --variant 4t2t
 
-# one recorded attempt of the sizing study: doc/attempts/CELL/NAME.toml (make attempt-cim4t2t/area_1) with the
-# loads derived for it, built and judged by signoff in a copy of the project under build/attempts/CELL/NAME,
-# with the verdict and signoff's spec table written to doc/attempts/CELL/NAME.md
-attempt-%: setup
-	rm -rf build/attempts/$*
-	mkdir -p build/attempts/$*
-	rsync -a --exclude /build --exclude /.venv --exclude /.git ./ build/attempts/$*/
-	cp doc/attempts/$*.toml build/attempts/$*/sizes/cim4t2t.toml
-	cd build/attempts/$* && $(abspath $(PY)) -m elmsize loads --variant 4t2t
-	cd build/attempts/$* && $(abspath $(PY)) -m elmsize build --variant 4t2t
-	cd build/attempts/$* && signoff run signoff/cim.toml --only drc,lvs,pex,spec > signoff.log 2>&1 || true
-	$(PY) -m elmsize.sizing.attempt $* build/attempts/$* doc/attempts/$*.md
+# one recorded attempt of the sizing study: doc/attempts/CELL/NAME.toml (make attempt ATTEMPT=cim4t2t/area_1) with
+# the loads derived for it, built and judged by signoff in a copy of the project under build/attempts/CELL/NAME,
+# with the verdict and signoff's spec table written to doc/attempts/CELL/NAME.md; not a pattern target, since make
+# strips the folder of a target before it matches a pattern without a slash
+attempt: setup
+	@test -n "$(ATTEMPT)" || { echo "make attempt needs ATTEMPT=CELL/NAME (for example cim4t2t/area_1)" >&2; exit 2; }
+	@test -f doc/attempts/$(ATTEMPT).toml || { echo "make attempt: no doc/attempts/$(ATTEMPT).toml" >&2; exit 2; }
+	rm -rf build/attempts/$(ATTEMPT)
+	mkdir -p build/attempts/$(ATTEMPT)
+	rsync -a --exclude /build --exclude /.venv --exclude /.git ./ build/attempts/$(ATTEMPT)/
+	cp doc/attempts/$(ATTEMPT).toml build/attempts/$(ATTEMPT)/sizes/cim4t2t.toml
+	cd build/attempts/$(ATTEMPT) && $(abspath $(PY)) -m elmsize loads --variant 4t2t
+	cd build/attempts/$(ATTEMPT) && $(abspath $(PY)) -m elmsize build --variant 4t2t
+	cd build/attempts/$(ATTEMPT) && signoff run signoff/cim.toml --only drc,lvs,pex,spec > signoff.log 2>&1 || true
+	$(PY) -m elmsize.sizing.attempt $(ATTEMPT) build/attempts/$(ATTEMPT) doc/attempts/$(ATTEMPT).md

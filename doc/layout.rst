@@ -380,6 +380,19 @@ refuses narrow_access's strip (above), and tests/test_sweep.py lists that case
 as a miss. The test reads only each run's report.json. The project runs no DRC
 deck of its own and reads no DRC report.
 
+The rerun of the sizing study's attempt area_2 after commit 364a332 found the
+strip in breach of M1.b on that sizing: its keeper of 0.25 x 2 um puts the
+drain's contact row 0.1 um below the upper line, and the riser, one contact
+wide, left a notch of 0.1 um on each side between the drain's pad and the
+line. The riser is now as wide as the drain's pad from the pad up to the line
+(the narrow riser below the pad stays, clear of the keeper's gate contact).
+The sweep gained that sizing as short_keeper; it failed drc of the strip, the
+full column and the ends tile before the change and passed after it, and the
+other five cases that the strip takes passed again (``make -k -j7 sweep`` on
+the working tree that became the commit after 364a332). The full column's c
+extraction held 150.6 fF of wiring in the CI run of 428a918 and holds
+150.65 fF after the change.
+
 Three planted faults, each a patch in tests/faults whose first lines say that
 it is a deliberate test bug, were applied to copies of the project (the first
 two to clones of commit 4caba2b):

@@ -655,7 +655,7 @@ Area
 
 The area row (at most 6.5 um2) is out of reach, shown by three recorded
 attempts, each a sizes file and its signoff result with the loads derived for
-that cell (``make attempt-NAME``):
+that cell (``make attempt ATTEMPT=cim4t2t/NAME``):
 
 .. list-table::
    :header-rows: 1

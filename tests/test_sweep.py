@@ -36,7 +36,7 @@ def reports():
 
 
 def test_every_case_is_in_the_sweep():
-    assert len(CASES) == 6
+    assert len(CASES) == 7
 
 
 @pytest.mark.signoff

@@ -246,16 +246,19 @@ def _row_shapes(d, kit, sizes, strip_plan, inverter, flip):
         source = device.column("VSS")
         d.rect("Metal1", source.y0, 0.0, source.y1, source.x + CONTACT / 2 + 0.05)
 
-    # drains joined on the upper line; the keeper's drain column reaches up to it
+    # drains joined on the upper line; each riser is as wide as its drain's contact pad, so that a drain
+    # row just below the line leaves no notch narrower than M1.b beside the riser
     y_in = strip_plan.y_upper
     line = VIA + 2 * kit.rule("V1.c")
     drain_k = mnk.column("PL")
     d.rect("Metal1", strip_plan.keeper_x - CONTACT / 2, drain_k.x - CONTACT / 2 - 0.05,
            strip_plan.keeper_x + CONTACT / 2, y_in)
+    d.rect("Metal1", drain_k.y0, drain_k.x - CONTACT / 2, drain_k.y1, y_in)
     drain_r = mnr.column("PL")
     riser = drain_r.contacts[0]
-    d.rect("Metal1", riser - CONTACT / 2, drain_r.x - CONTACT / 2, riser + CONTACT / 2, y_in)
-    xs = [strip_plan.keeper_x - CONTACT / 2, riser + CONTACT / 2, strip_plan.drop_x - line / 2 - 0.05,
+    riser_right = min(drain_r.y1, riser + CONTACT / 2 + 0.05)
+    d.rect("Metal1", drain_r.y0, drain_r.x - CONTACT / 2, riser_right, y_in)
+    xs = [drain_k.y0, riser_right, strip_plan.drop_x - line / 2 - 0.05,
           strip_plan.drop_x + line / 2 + 0.05]
     d.rect("Metal1", min(xs), y_in - line / 2, max(xs), y_in + line / 2)
 

@@ -36,7 +36,7 @@ def record(name, copy, sizes_text, log, table):
     return "\n".join([
         f"# Attempt {name}",
         "",
-        f"Written by `make attempt-{name}` on commit {commit()}: doc/attempts/{name}.toml built in a copy of the "
+        f"Written by `make attempt ATTEMPT={name}` on commit {commit()}: doc/attempts/{name}.toml built in a copy of the "
         "project and judged by `signoff run signoff/cim.toml --only drc,lvs,pex,spec`.",
         "",
         f"Sizes: {source}",

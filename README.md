@@ -23,7 +23,7 @@ Other targets: `make build` (the schematics, the layout, the 3x3 tile, the 8-row
 | `.venv/bin/elmsize size --trials N --seed S` | the two-tier search (Optuna) from the sizes file: each candidate is drawn, extracted with `signoff extract signoff/search.toml` and screened at the least-margin corners with a 2.3-sigma hold run, the best `--full` (default 3) are run at all 45 corners and in the Monte Carlo, and the sizes file is rewritten; each candidate carries the loads derived from its own extraction and pitch unless `--loads` names a file |
 | `.venv/bin/elmsize size --screen-only --candidates FILE` | screens the start and the fixed candidates of FILE and keeps the best, with no full run |
 | `.venv/bin/elmsize loads` | derives the array's loads on one cell (loads/cim4t2t.toml) from the drawn and extracted cell of the sizes file: pin capacitances of BL, IN and WL and a product track of ten rows; `make build` derives them again into build/loads, and signoff's rebuilt check fails a stale file |
-| `make attempt-CELL/NAME` | signs off doc/attempts/CELL/NAME.toml (for example `make attempt-cim4t2t/area_1`) in a copy of the project and writes doc/attempts/CELL/NAME.md |
+| `make attempt ATTEMPT=CELL/NAME` | signs off doc/attempts/CELL/NAME.toml (for example `make attempt ATTEMPT=cim4t2t/area_1`) in a copy of the project and writes doc/attempts/CELL/NAME.md |
 | `.venv/bin/python -m elmsize.sizing.options` | the standby word-line and NWell-bias options of the study, on the schematic |
 
 doc/sizing_study.rst gives the measured window of the cell and what each lever does to it.
