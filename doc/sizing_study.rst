@@ -55,7 +55,10 @@ two access fingers of 5.85 um each. The loads derived for it put 66.4 fF on
 each bitline, 500 fF on the word line and a product track of 78.8 um with
 5.67 fF to each neighbour (loads/cim4t2t.toml). Every row of the table but
 area is met. The figures below are those of ``make attempt-area_3`` on commit
-44f48ab, signoff run on this sizing in a copy of the project.
+44f48ab, signoff run on this sizing in a copy of the project; its rerun as
+``make attempt ATTEMPT=cim4t2t/area_3`` on commit 2c608c3, with the strip, the
+precharge row and the full column listed, printed the same table, and so did
+the reruns of area_1 and area_2.
 
 .. list-table:: Worst figures of the chosen sizing, signoff on the extracted cell (doc/attempts/cim4t2t/area_3.md)
    :header-rows: 1

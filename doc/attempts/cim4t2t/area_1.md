@@ -1,6 +1,6 @@
-# Attempt area_1
+# Attempt cim4t2t/area_1
 
-Written by `make attempt-area_1` on commit 44f48ab: doc/attempts/area_1.toml built in a copy of the project and judged by `signoff run signoff/cim.toml --only drc,lvs,pex,spec`.
+Written by `make attempt ATTEMPT=cim4t2t/area_1` on commit 2c608c3: doc/attempts/cim4t2t/area_1.toml built in a copy of the project and judged by `signoff run signoff/cim.toml --only drc,lvs,pex,spec`.
 
 Sizes: every device at the kit's least width and length (tests/cases/sweep/minimum_devices.toml), the smallest cell that this floor plan draws; the first attempt at the area row
 

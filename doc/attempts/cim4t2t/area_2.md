@@ -1,6 +1,6 @@
-# Attempt area_2
+# Attempt cim4t2t/area_2
 
-Written by `make attempt-area_2` on commit 44f48ab: doc/attempts/area_2.toml built in a copy of the project and judged by `signoff run signoff/cim.toml --only drc,lvs,pex,spec`.
+Written by `make attempt ATTEMPT=cim4t2t/area_2` on commit 2c608c3: doc/attempts/cim4t2t/area_2.toml built in a copy of the project and judged by `signoff run signoff/cim.toml --only drc,lvs,pex,spec`.
 
 Sizes: 64 candidates screened, the best 3 run in full, from area_2.start.toml within area_2.bounds.toml
 

@@ -1,6 +1,6 @@
-# Attempt area_3
+# Attempt cim4t2t/area_3
 
-Written by `make attempt-area_3` on commit 44f48ab: doc/attempts/area_3.toml built in a copy of the project and judged by `signoff run signoff/cim.toml --only drc,lvs,pex,spec`.
+Written by `make attempt ATTEMPT=cim4t2t/area_3` on commit 2c608c3: doc/attempts/cim4t2t/area_3.toml built in a copy of the project and judged by `signoff run signoff/cim.toml --only drc,lvs,pex,spec`.
 
 Sizes: 321 candidates screened, the best 3 run in full, from cim4t2t.toml within cim4t2t.bounds.toml
 
