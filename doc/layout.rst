@@ -389,9 +389,10 @@ line. The riser is now as wide as the drain's pad from the pad up to the line
 The sweep gained that sizing as short_keeper; it failed drc of the strip, the
 full column and the ends tile before the change and passed after it, and the
 other five cases that the strip takes passed again (``make -k -j7 sweep`` on
-the working tree that became the commit after 364a332). The full column's c
-extraction held 150.6 fF of wiring in the CI run of 428a918 and holds
-150.65 fF after the change.
+the working tree that became commit 2c608c3, before and after the change). The
+full column's c extraction held 150.6 fF of wiring in the CI run of 428a918
+and 150.65 fF in ``signoff run signoff/cim.toml --only drawn`` on the working
+tree that became commit 2c608c3.
 
 Three planted faults, each a patch in tests/faults whose first lines say that
 it is a deliberate test bug, were applied to copies of the project (the first
