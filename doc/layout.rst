@@ -218,7 +218,9 @@ Restorer strip
 --------------
 
 elmsize/layout/strip.py draws the eight restorers of one column below its
-bottom edge. Each restorer has a kit row of its own, 3.78 um high, with the
+bottom edge. The dimensions in this section and the next are those that
+``elmsize build --variant 4t2t`` drew for sizes/cim4t2t.toml on the working
+tree that became commit 2c608c3. Each restorer has a kit row of its own, 3.78 um high, with the
 kit's VSS and VDD rails (Metal1, 0.44 um) drawn across the column's width so
 that the strips of neighbouring columns abut. Rows are mirrored in pairs and
 share their rails. The top row has its VDD rail on top, and restorer 7 is in
