@@ -16,11 +16,10 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-# the build derives the array's loads from the drawn cell again, so that signoff's rebuilt check fails a
-# stale loads/$(CELL).toml
+# the build draws the array, extracts it and writes build/loads/$(CELL).toml before it renders the benches, so
+# that signoff's rebuilt check fails a stale loads/$(CELL).toml
 build: setup
 	$(PY) -m elmsize build --variant $(VARIANT)
-	$(PY) -m elmsize loads --variant $(VARIANT) --out build/loads/$(CELL).toml
 
 # the generator sweep: each sizing of tests/cases/sweep drawn into build/sweep/CASE
 # and judged by signoff's drc and lvs (signoff/sweep.toml); make -k sweep goes on
@@ -33,7 +32,7 @@ sweep: $(addprefix sweep-,$(SWEEP))
 # refused parts are missing files, which signoff fails by item
 sweep-%: setup
 	rm -rf build/sweep/$*
-	-$(PY) -m elmsize build --variant 4t2t --sizes tests/cases/sweep/$*.toml --out build/sweep/$*
+	-$(PY) -m elmsize build --variant 4t2t --sizes tests/cases/sweep/$*.toml --out build/sweep/$* --loads loads/cim4t2t.toml
 	signoff run signoff/sweep.toml -D case=$* --only drc,lvs
 
 signoff: build
@@ -52,7 +51,7 @@ scorer-fault-build: setup
 	$(PY) -m elmsize build --variant 4t2t
 
 # one recorded attempt of the sizing study: doc/attempts/CELL/NAME.toml (make attempt ATTEMPT=cim4t2t/area_1) with
-# the loads derived for it, built and judged by signoff in a copy of the project under build/attempts/CELL/NAME,
+# the loads of its own extracted array, built and judged by signoff in a copy of the project under build/attempts/CELL/NAME,
 # with the verdict and signoff's spec table written to doc/attempts/CELL/NAME.md; not a pattern target, since make
 # strips the folder of a target before it matches a pattern without a slash
 attempt: setup
@@ -62,7 +61,6 @@ attempt: setup
 	mkdir -p build/attempts/$(ATTEMPT)
 	rsync -a --exclude /build --exclude /.venv --exclude /.git ./ build/attempts/$(ATTEMPT)/
 	cp doc/attempts/$(ATTEMPT).toml build/attempts/$(ATTEMPT)/sizes/cim4t2t.toml
-	cd build/attempts/$(ATTEMPT) && $(abspath $(PY)) -m elmsize loads --variant 4t2t
 	cd build/attempts/$(ATTEMPT) && $(abspath $(PY)) -m elmsize build --variant 4t2t
 	cd build/attempts/$(ATTEMPT) && signoff run signoff/cim.toml --only drc,lvs,pex,spec > signoff.log 2>&1 || true
 	$(PY) -m elmsize.sizing.attempt $(ATTEMPT) build/attempts/$(ATTEMPT) doc/attempts/$(ATTEMPT).md

@@ -31,7 +31,7 @@ vpin_b in_b in_b_pin 0
 * c: W = 1, IN low, between two rising neighbours
 x{{ cell }}_c vdd bl bl in_c pl_c sup_c 0 {{ cell }}
 {{ common.line("in_c", "in_low", "in_c", loads.in_line) }}
-{{ common.product_line("c", "pl_c", "prst", "sup_c", "out_c", "aggressor", "aggressor") }}
+{{ common.product_line("c", "pl_c", "prst", "sup_c", "out_c", "aggressor", "aggressor", loads.victim_track) }}
 
 * d: W = 0, IN low
 x{{ cell }}_d vdd bl bl in_d pl_d sup_d 0 {{ cell }}

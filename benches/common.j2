@@ -21,13 +21,15 @@ c{{ name }} {{ cell_pin }} 0 {{ table.c_ff }}f
 {%- endmacro %}
 
 {# product track, reset MNR, the kit's inverter into 5 fF and the keeper MNK that holds a low product line
-   against its neighbours' coupling; left and right stand for the neighbouring tracks #}
-{% macro product_line(name, pl, prst, supply, out, left, right) -%}
-rtrack_{{ name }} {{ pl }} {{ name }}_strip {{ loads.product_track.r_ohm }}
-ctrack_{{ name }} {{ pl }} 0 {{ loads.product_track.c_ground_ff / 2 }}f
-ctrack_{{ name }}_strip {{ name }}_strip 0 {{ loads.product_track.c_ground_ff / 2 }}f
-cleft_{{ name }} {{ pl }} {{ left }} {{ loads.product_track.c_neighbour_ff }}f
-cright_{{ name }} {{ pl }} {{ right }} {{ loads.product_track.c_neighbour_ff }}f
+   against its neighbours' coupling; left and right stand for the neighbouring tracks, and the victim case
+   takes the track whose neighbours hold the largest share of its capacitance #}
+{% macro product_line(name, pl, prst, supply, out, left, right, track=none) -%}
+{% set track = track or loads.product_track -%}
+rtrack_{{ name }} {{ pl }} {{ name }}_strip {{ track.r_ohm }}
+ctrack_{{ name }} {{ pl }} 0 {{ track.c_ground_ff / 2 }}f
+ctrack_{{ name }}_strip {{ name }}_strip 0 {{ track.c_ground_ff / 2 }}f
+cleft_{{ name }} {{ pl }} {{ left }} {{ track.c_neighbour_ff }}f
+cright_{{ name }} {{ pl }} {{ right }} {{ track.c_neighbour_ff }}f
 xmnr_{{ name }} {{ name }}_strip {{ prst }} 0 0 sg13_lv_nmos w={{ mnr.w }}u l={{ mnr.l }}u
 xinv_{{ name }} {{ out }} {{ name }}_strip {{ supply }} 0 {{ restorer }}
 xmnk_{{ name }} {{ name }}_strip {{ out }} 0 0 sg13_lv_nmos w={{ mnk.w }}u l={{ mnk.l }}u

@@ -333,6 +333,110 @@ restorer at ss_1p08_m40 and fs_1p08_m40. The findings and what was done:
      - Kept as a search parameter (1.0 to 4.0 um), as a device of the sizing; the read bench reads both w and l of mpc from the sizes file
      - sizes/cim4t2t.bounds.toml; tests/test_strip.py
 
+Review of the array plan
+------------------------
+
+Before the loads and the fault were written, one reviewer who had no part in
+the array read the requirements and the plan of the array, its dummies, its
+loads and its fault, and ran plain ngspice probes of lone kit devices. The
+array's first drawing had passed drc and lvs when the review began. The
+findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Finding
+     - Severity
+     - Taken
+     - Covered by
+   * - A1
+     - The plan did not say how the pin capacitance is measured, and a small-signal value at the hold bias would miss most of the WL and IN load (a 12/0.34 um PMOS gate takes 18.2 fF/V at VDD and 39.9 fF/V over the full swing in the reviewer's probe)
+     - high
+     - Checked: the pin capacitance is the charge over the bench's own swing (BL from VDD to VDD - 0.2 V, WL full swing, IN from 0 to VDD with W = 1), which elmsize/sizing/cellloads.py already measured; doc/layout.rst states it
+     - tests/test_loads_hand.py (the bitline against a hand calculation)
+   * - A2
+     - The plan had no budget for the drawn checks of the array
+     - high
+     - drc, lvs and pex of the array and its signoff extract are timed in CPU-seconds and recorded with the change
+     - the closing note of the change; elmsize:ci_budget in signoff/pending
+   * - A3
+     - The plan named no tests and no documents
+     - medium
+     - Each is part of the change
+     - tests/test_array.py, tests/test_arrayloads.py, tests/test_loads_hand.py; doc/layout.rst
+   * - A4
+     - One track served both the CIM delay and the victim case, and the bench doubled the larger side's coupling
+     - medium
+     - Taken: c_neighbour_ff is half the track's coupling to every other product line, so the bench's two neighbours carry all of it in both cases. The loads file gains a victim_track table, the product line whose neighbours hold the largest share of its capacitance, and the cim bench's victim case takes it
+     - tests/test_arrayloads.py (both orders of the choice), tests/test_benches.py
+   * - A5
+     - BL to BLB coupling is lumped to ground, and one value serves both bitlines
+     - medium
+     - Not taken: the extracted BL_c to BLB_c coupling is 0.14 fF of 12.5 to 16.4 fF of wiring. The larger bitline (BLB) is taken for both
+     - the notes of loads/cim4t2t.toml
+   * - A6
+     - The dummy rows put two more cells on every bitline, and the bottom one is a stub
+     - medium
+     - Not taken: the dummy rows keep the column's bitlines as the core rows have them. The bitline carries ten cells (71.12 fF in the bench), and every cell row is met with it
+     - signoff spec of the cell rows
+   * - A7
+     - The per-cell formula can miscount shared diffusion and bridged coupling, and a direct simulation of the extracted lines would not
+     - medium
+     - Not taken as the method, which the issue sets. The bitline is held to a hand calculation within 15 % (78.50 fF from the file, 87.08 fF by hand). A direct simulation of the extracted array's lines is not run
+     - tests/test_loads_hand.py
+   * - A8
+     - The ends and the side-by-side abutments of strips, precharge rows and dummies were not checked
+     - medium
+     - Checked by the kit's DRC deck on the whole array, which holds every abutment
+     - signoff drc of cim4t2t_array8x8
+   * - A9
+     - WL_r and IN_r end inside the ring, and the dummies' own WL and IN islands take the tracks that a way out would need
+     - medium
+     - Not taken: the ports are labelled in core column 0, and the way out over the dummy columns is left to the LEF
+     - elmsize:views in signoff/pending
+   * - A10
+     - A schematic generated from the same tiling cannot catch a tiling error
+     - medium
+     - Checked: elmsize/layout/array.py writes the schematic from the logical map (x_r_c drives PL_r_c into restorer r of strip c), not from the placement, and lvs fails on a layout that departs from it (the strip_crossed_inputs and q_qb_short faults)
+     - signoff faults
+   * - A11
+     - The Q/QB short has traps: the bar must go into the top cell with the mirrored row's transform, and a rebuild or the loads step must not undo it
+     - medium
+     - The bar is added to the top cell at the placed Q and QB runs of core cell (3, 4), and the fault's build is only that step on the copy's build
+     - tests/test_array.py; the q_qb_short [[fault]] entry
+   * - A12
+     - Counting the cells of a line from the extraction is fragile with fingered devices
+     - low
+     - Cells are counted by their storage nodes, so two fingers count once; the real extraction gives 10 cells on each of the 16 bitlines and 8 on each row
+     - tests/test_arrayloads.py (a two-finger cell counted once, a column one row taller)
+   * - A13
+     - Net matching and capacitor sums need exact rules
+     - low
+     - A node's net is the part of its name before the first '__', and each capacitor counts once on a net
+     - tests/test_arrayloads.py
+   * - A14
+     - The loads file must come out the same on every run for the rebuilt check
+     - low
+     - Values are rounded (2 decimals, 3 for the tracks), lines are taken in a fixed order, and equal lines tie
+     - tests/test_arrayloads.py; signoff rebuilt
+   * - A15
+     - The restorer input is a constant 2.9 fF
+     - low
+     - Not taken
+     - elmsize:array_loads in signoff/pending
+   * - A16
+     - The loads are taken at one corner, and R before a lumped C is pessimistic
+     - low
+     - Not taken: the loads are those of tt_1p20_27, and the lumped R and C of the bench bound the line's delay from above
+     - elmsize:array_loads in signoff/pending
+   * - A17
+     - Smaller gaps: the array variable, the dummy word line's off level for the 6T+2T peer, tracks over the top dummy row
+     - low
+     - The [vars] array entry exists. The dummy's word line is tied to VDD, which the 6T+2T peer must change. The tracks now end at the top of core row 7 (PL_0 100.92 um instead of 108.80 um)
+     - elmsize:cim6t2t in signoff/pending; doc/layout.rst
+
 Round 3 of the design review
 ----------------------------
 
@@ -366,13 +470,13 @@ round 3). The findings and what was done:
    * - U3
      - The spec twin of the Q/QB short alone exceeds the fault budget. It reruns the extracted array pattern at three corners, which at the proxy rate of round 1 (267 to 432 CPU-s for 80 ns) takes 13 to 22 CPU-minutes against 10 for all faults (the design review, round 3).
      - medium
-     - None yet, because the Q/QB short fault waits for the array. The architecture, third edition, lets the lvs entries catch the short on every landing and gives the twin release = true unless its timed cost fits the fault budget, with the timed figure as its reason.
-     - open (the lvs [[fault]] entries of the Q/QB short and the twin's timed run come with the array)
+     - The lvs form is in: the q_qb_short [[fault]] entry of signoff/cim.toml adds Metal1 between Q and QB of core cell (3, 4) in the built array, and lvs of cim4t2t_array8x8 must fail. The twin waits for the array benches.
+     - the q_qb_short [[fault]] entry (lvs of the array failed: one NMOS and one net fewer in the layout). The twin and its timed run are open (elmsize:fault_q_qb_short_spec in signoff/pending).
    * - U4
      - Loads taken from the array's extraction would not be rebuilt in CI. The cell benches are rendered from the committed loads and nothing compares them, so an array change that lengthens a track (about 28 ps per fF at ss_1p08_m40) passes unseen at the 42 corners that only the cell rows cover (the design review, round 3).
      - medium
-     - ``make build`` derives the loads again into build/loads/cim4t2t.toml with ``elmsize loads``, from the drawn and extracted cell, its pitch and the other cells' pin capacitance. The [[rebuilt]] entry of signoff/cim.toml holds loads/cim4t2t.toml to that copy, so a committed file that no longer fits the sizes fails. The product track is still scaled per um from the extraction of cim4t2t_column8 of commit 4caba2b, because the array is not drawn.
-     - the [[rebuilt]] entry in the signoff run of .ci/run. tests/test_cellloads.py (the tables scale with the pitch and the pins, and a cell twice as tall doubles the track's coupling). The loads from the array's extraction and a test of the loads writer on a column one row taller are open.
+     - ``make build`` draws the array, extracts it with ``signoff extract`` and writes build/loads/cim4t2t.toml before it renders the cell benches, adding the other cells' devices from the pin capacitance of the extracted cell (doc/layout.rst, Loads of the array on one cell). The [[rebuilt]] entry of signoff/cim.toml holds loads/cim4t2t.toml to that copy, so a committed file that no longer fits the array fails. The sizing search still derives each candidate's loads from its lone cell.
+     - the [[rebuilt]] entry in the signoff run of .ci/run; tests/test_arrayloads.py (the writer on a column one row taller, each formula by hand); tests/test_loads_hand.py. The search's loads are open (elmsize:array_loads in signoff/pending).
    * - U5
      - With a keeper on PL the narrowed-multiplier fault can stall instead of slowing. In the design review's probe, MPM 0.15/0.39 um with a 0.15/1 um keeper left PL at 0.24 V at ss_1p08_m40, so the restorer output never crossed 50 %. A delay measure that needs a crossing then fails the run, and a failed run is no catch.
      - medium

@@ -340,10 +340,176 @@ and taps, and the strip. Every port is labelled on metal in the top cell.
      - supply
      - Metal1 rails
 
+Array
+-----
+
+elmsize/layout/array.py tiles the cell into cim4t2t_array8x8: 8 by 8 core
+cells inside one ring of dummy cells, 10 by 10 bitcell positions at the
+cell's pitch, with a precharge row on top of each core column and a restorer
+strip under it. Core cell (r, c) sits at position (r + 1, c + 1). Position
+rows with an even index are mirrored in y, so core row r is mirrored when r is
+odd, as in the 8-row column, the bottom dummy row turns its NWell edge to the
+strips and the top dummy row turns its NWell edge to the precharge rows (the
+pairing that cim4t2t_ends checks). Columns are placed by translation.
+
+.. list-table:: Floor plan (``elmsize build --variant 4t2t`` on sizes/cim4t2t.toml, the working tree that became commit ARRAY_COMMIT)
+   :header-rows: 1
+
+   * - Part
+     - x (um)
+     - y (um)
+   * - dummy column 0, core columns 0 to 7, dummy column 9
+     - 0 to 53.60, 5.36 each
+     - 0 to 78.80
+   * - bottom dummy row, core rows 0 to 7, top dummy row
+     - 0 to 53.60
+     - 0 to 78.80, 7.88 each
+   * - precharge rows, over core columns only
+     - 5.36 to 48.24
+     - 78.80 to 82.60
+   * - restorer strips, under core columns only
+     - 5.36 to 48.24
+     - -31.25 to 0
+
+The drawn bounding box is 53.60 x 114.24 um (6123.3 um2, the
+cim4t2t_array8x8.area_um2 figure of ``signoff run signoff/cim.toml --only
+drc,lvs`` on the same working tree), because the strip's PRST and VDD straps
+reach 0.39 um below its boundary. The eight tracks of each core column run
+straight from the strip's top over the bottom dummy row to the top of core
+row 7, and core row r is tapped onto track r at its own strap. No tap needs
+them over the top dummy row, so they end there. The dummy rows and the dummy
+columns have no tap, and the dummy columns carry no tracks. The longest
+product line, PL_0 of each column, runs 100.92 um from the top of core row 7
+to restorer 0 at the strip's bottom.
+
+A dummy is a second master, cim4t2t_dummy, drawn by the same generator from
+the same sizes. Its devices, poly, diffusion, implants, wells, contacts and
+Metal2 are those of the cell (tests/test_array.py compares them). Only its
+metal ties differ. Its WL line on Metal1 and its IN line on Metal3 stop
+0.18 um and 0.21 um short of both side edges, so a dummy joins no row line of
+the core cell beside it. A Via1 on a 0.29 x 0.21 um Metal1 pad ties its word
+line to the cell's Metal2 VDD strap, so the dummy's word line stays off. Two
+Via2 tie its IN line and its PL strap to the Metal2 VSS strap. The dummies of
+the top and bottom rows of a core column share that column's bitlines by
+abutment and load them as its ninth and tenth cell. In the dummy columns the
+generator drops two Via2 in each cell where the Metal2 bitlines cross the
+cell's Metal3 VDD line.
+
+Because the dummies do not continue them, the core rows' WL and IN lines end
+at the outer edges of core columns 0 and 7, inside the ring, and their ports
+are labelled in core column 0. VDD and VSS run through the ring on the
+cell's Metal3 VDD line, Metal1 VSS rail and Metal2 straps, and PCH_N and PRST
+join across the columns on the precharge rows' Metal1 line and the strips'
+Metal3 line.
+
+.. list-table:: Ports of cim4t2t_array8x8
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and place
+   * - WL_0 to WL_7
+     - input
+     - Metal1, row r's word line, labelled in core column 0 (active low)
+   * - IN_0 to IN_7
+     - input
+     - Metal3, row r's input line, labelled in core column 0
+   * - BL_c, BLB_c (c = 0 to 7)
+     - inout
+     - Metal2, column c's bitlines, labelled in core row 0
+   * - PN_r_c (r, c = 0 to 7)
+     - output
+     - Metal4 or Metal5 at bus position r of column c, the strip's bottom edge; the restored product of core cell (r, c), active low
+   * - PCH_N
+     - input
+     - Metal1, the precharge rows' gate line (active low)
+   * - PRST
+     - input
+     - Metal3, the strips' bottom line
+   * - VDD, VSS
+     - supply
+     - Metal3 VDD line and Metal1 VSS rail of core cell (0, 0)
+
+The array has no fill yet, and drc runs the kit's deck without its density
+rules (signoff/pending, array_fill).
+
+Loads of the array on one cell
+------------------------------
+
+``make build`` draws the array, runs ``signoff extract signoff/cim.toml
+cim4t2t cim4t2t_array8x8`` (rc) and writes build/loads/cim4t2t.toml before it
+renders the cell benches (elmsize/arrayloads.py). The extracted capacitors
+hold the wiring only. The other cells' devices enter through the pin
+capacitance of the extracted lone cell, the charge that its pin draws over
+the bench's own swing at tt_1p20_27 (BL from VDD to VDD - 0.2 V, WL full
+swing, IN from 0 to VDD with W = 1). With W the sum of the array's
+capacitors on a net, w the lone cell's own wiring on the pin, p its pin
+capacitance and N the cells that the extraction shows on the line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Taken as
+   * - bitline
+     - W - w + (N - 1)(p - w), the largest of the 16 bitlines, with N = 10 (the two dummy rows' cells included); the bench's own cell, precharge PMOS and write driver are devices
+   * - WL line
+     - W - w + (N - 1)(p - w) of the largest row, N = 8; R the largest effective resistance from the port to a device terminal on the net
+   * - IN line
+     - W - w of the largest row, and for each of the other seven cells its pin less its IN and PL wiring, its whole product line and 2.9 fF of restorer input; R as for WL
+   * - product track
+     - the most wired of the 64 product lines: its capacitance to every net but the product lines, less the lone cell's own PL wiring, to ground, and half its coupling to the other product lines to each of the bench's two neighbours; R between its farthest device terminals
+   * - victim track
+     - the same for the product line whose neighbours hold the largest share of its capacitance; the victim case of the cim bench (W = 1, IN low between two rising neighbours) takes it
+
+The committed loads/cim4t2t.toml is a copy of the built file, and signoff's
+rebuilt check holds the two equal. Where lines are equal but for the last
+bits of their sums, the first in order is taken, so the file is the same on
+every run.
+
+.. list-table:: The estimate from the lone cell (loads/cim4t2t.toml of commit 56b4c8f) and the extraction of the array (``make build`` on the working tree that became commit ARRAY_COMMIT)
+   :header-rows: 1
+
+   * - Load
+     - Estimate
+     - Extracted
+   * - product track: length, ground, each neighbour, R
+     - 78.8 um, 0.893 fF, 5.67 fF, 42.4 ohm
+     - 100.92 um (PL_0 of core column 1), 5.183 fF, 4.939 fF, 106.7 ohm
+   * - victim track: ground, each neighbour, R
+     - the product track's
+     - PL_3 of core column 1, 3.092 fF, 5.029 fF, 130.9 ohm
+   * - bitline
+     - 66.43 fF
+     - 71.12 fF (BLB_0: 16.40 fF of wiring, 6.25 fF for each other cell)
+   * - IN line: C, R
+     - 138.19 fF, 22.1 ohm
+     - 162.35 fF, 38.1 ohm
+   * - WL line: C, R
+     - 500.15 fF, 36.2 ohm
+     - 504.98 fF, 42.1 ohm
+
+The estimate's track left out the 30.0 um that PL_0 runs in the strip beside
+the other restorers' outputs (2.29 fF to the PN lines of the extracted PL_0
+of column 1), and it took less for the supplies and the row lines that the
+track crosses (2.67 fF to VDD and VSS, 0.83 fF to the IN lines). The
+extraction gives 5.18 fF to other nets in all, against 0.89 fF, with the
+lone cell's own PL wiring taken off both. The estimate's coupling was one
+side's doubled. In the extraction the most wired track, PL_0, couples 4.26 fF to
+the tracks on its left and 5.62 fF to those on its right, and PL_3 holds
+70 % of its wiring in coupling against 61 % for PL_0.
+
+tests/test_loads_hand.py extracts the array in a temporary copy and holds
+the bitline to a hand calculation: the extracted wire of BLB_0 (16.40 fF)
+and the junction, overlap and outer fringe of its 20 access fingers from the
+kit's lv PMOS card at 0.1 V reverse bias (70.68 fF) give 87.08 fF, against
+78.50 fF from the loads file with the bench's own cell (within 15 %, which
+catches a factor of 2 in the cells or the count).
+
 Checks of the drawn cell
 ------------------------
 
-Eight cells are listed in signoff/cim.toml, each with a schematic that
+Nine cells are listed in signoff/cim.toml, each with a schematic that
 ``elmsize build`` generates from the same placement (build/cells/), so
 ``signoff run signoff/cim.toml`` runs the kit's DRC, LVS and pex on each:
 
@@ -368,6 +534,8 @@ Eight cells are listed in signoff/cim.toml, each with a schematic that
      - the precharge row, eight rows and the strip, with the column's ports
    * - cim4t2t_ends
      - the strip under a mirrored row and the precharge row over an unmirrored one, the NWell edges that the array's dummy rows bring
+   * - cim4t2t_array8x8
+     - the 8x8 array in its ring of dummies with the precharge rows and the strips, with the array's ports; rc parasitics, as the loads are taken from its extraction
 
 In the signoff run of commit 4caba2b drc, lvs and pex passed on the first
 four, and in the CI run of commit 428a918 on all eight (the full column has

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import benches, kit, loads, netlist, results, sizes, spice
 from .layout import build as layout_build
-from .layout import full_column, precharge, strip
+from .layout import array, full_column, precharge, strip
 from .layout.cim4t2t import LayoutError
 from .sizing.rows import RowsError
 from .sizing.search import SearchError
@@ -38,12 +38,12 @@ def command_build(args):
     loaded, chosen_kit = _load(args)
     out = Path(args.out)
     cell = CELLS[loaded.variant]
+    if not args.loads and out.resolve() != (ROOT / "build").resolve():
+        raise loads.LoadsError(f"the array's loads are extracted from {ROOT / 'build'} only: give --loads to build "
+                               f"into {out}")
     (out / "cells").mkdir(parents=True, exist_ok=True)
     schematic = out / "cells" / f"{cell}.spice"
     schematic.write_text(netlist.render_cell(loaded, f"{cell}.spice.j2"))
-    loads_path = Path(args.loads) if args.loads else ROOT / "loads" / f"{cell}.toml"
-    decks = benches.write_all(loaded, loads_path, chosen_kit, out, schematic)
-    print(f"{cell}: {len(decks)} bench decks in {decks[0].parent}")
     layout_plan = layout_build.write(loaded, chosen_kit, cell, out / "gds")
     tile = layout_build.tile_name(cell)
     (out / "cells" / f"{tile}.spice").write_text(layout_build.tile_schematic(cell))
@@ -55,10 +55,53 @@ def command_build(args):
     strip_plan = full_column.write(loaded, chosen_kit, cell, out / "gds", out / "cells")
     print(f"{strip.name_of(cell)}, {precharge.name_of(cell)}, {full_column.name_of(cell)}: layouts and schematics "
           f"(strip {strip_plan.height:.2f} um tall)")
+    array_plan = array.write(loaded, chosen_kit, cell, out / "gds", out / "cells")
+    print(f"{array.name_of(cell)}: layout and schematic, {array_plan.width:.2f} x {array_plan.height:.2f} um, "
+          f"longest product line {array_plan.track_length:.2f} um")
     print(f"{cell}: {layout_plan.width:.3f} x {layout_plan.height:.3f} um pitch, "
           f"bounding box {layout_plan.area:.3f} um2, bus pitch {layout_plan.pitch:.3f} um, "
           f"access devices in {layout_plan.fingers} finger(s), nwell tie {layout_plan.tie}")
+
+    # the benches carry the loads of the array just drawn, unless a loads file is given
+    if args.loads:
+        loads_path = Path(args.loads)
+    else:
+        loads_path = out / "loads" / f"{cell}.toml"
+        extracted_loads(loaded, chosen_kit, cell, array_plan, out, loads_path)
+    decks = benches.write_all(loaded, loads_path, chosen_kit, out, schematic)
+    print(f"{cell}: {len(decks)} bench decks in {decks[0].parent}, loads of {loads_path}")
     return 0
+
+
+def extracted_loads(loaded, chosen_kit, cell, array_plan, out, path):
+    """signoff extract of the array and the lone cell, the cell's pin capacitance, and the loads file from both"""
+    import subprocess
+
+    from . import arrayloads
+    from .sizing import cellloads
+
+    out = out.resolve()
+    folder = out / "extracted"
+    name = array.name_of(cell)
+    command = ["signoff", "extract", "signoff/cim.toml", "-D", f"variant={loaded.variant}", cell, name,
+               "--to", str(folder), "--out", str(out / "signoff" / "extract")]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise loads.LoadsError(f"{command[0]} cannot be run ({error.strerror})") from None
+    if result.returncode != 0:
+        tail = " ".join((result.stdout + result.stderr).split()[-40:])
+        raise loads.LoadsError(f"{' '.join(command)} failed with exit status {result.returncode}: {tail}")
+    ports_found = cellloads.ports(folder / f"{cell}.spice", cell, chosen_kit, out / "loads" / "ports")
+    derived = arrayloads.derive(folder / f"{name}.spice", folder / f"{cell}.spice", ports_found,
+                                array_plan.track_length)
+    text = arrayloads.loads_text(loaded.variant, derived, f"elmsize build (signoff extract of {name} and {cell})")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"{path}: loads from the extraction of {name} (bitline {derived.values['bitline']['c_ff']:.2f} fF, "
+          f"WL {derived.values['wl_line']['c_ff']:.2f} fF, IN {derived.values['in_line']['c_ff']:.2f} fF, "
+          f"track {derived.values['product_track']['length_um']:.2f} um)")
+    return path
 
 
 def command_size(args):
@@ -134,7 +177,7 @@ def command_loads(args):
     cell = CELLS[loaded.variant]
     candidate = evaluate.Candidate(loaded, "loads", chosen_kit, None)
     candidate.prepare()
-    out = Path(args.out) if args.out else ROOT / "loads" / f"{cell}.toml"
+    out = Path(args.out)
     cellloads.write(loaded, candidate.plan, candidate.ports, out, "elmsize loads")
     print(f"{out}: loads of the {candidate.plan.width:g} x {candidate.plan.height:g} um cell "
           f"(BL {candidate.ports.bl_ff:.2f} fF, IN {candidate.ports.in_ff:.2f} fF, WL {candidate.ports.wl_ff:.2f} fF a cell)")
@@ -148,13 +191,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="elmsize")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (
-        ("build", command_build, "render the schematics and the bench decks and draw the layout, its 3x3 tile, its 8-row column, two such columns side by side, the restorer strip, the precharge row and the full column"),
+        ("build", command_build, "draw the layout, its 3x3 tile, its 8-row column, two such columns side by side, the restorer strip, the precharge row, the full column and the array with their schematics, extract the array's loads and render the bench decks with them"),
     ):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--variant", default="4t2t")
         sub.add_argument("--sizes", help="sizes file (default sizes/cimVARIANT.toml)")
         sub.add_argument("--out", default=str(ROOT / "build"))
-        sub.add_argument("--loads", help="array loads file (default loads/cimVARIANT.toml)")
+        sub.add_argument("--loads", help="loads file for the benches (default: extracted from the array into build/loads)")
         sub.set_defaults(function=function)
     size = commands.add_parser("size", help="size the cell: the hand start point (--hand) or the two-tier search")
     size.add_argument("--variant", default="4t2t")
@@ -173,10 +216,10 @@ def main(argv=None):
     size.add_argument("--schematic", action="store_true", help="simulate the schematic instead of the extraction")
     size.add_argument("-v", "--verbose", action="store_true", help="print each candidate's sizes and figures")
     size.set_defaults(function=command_size, argv=argv)
-    loads_command = commands.add_parser("loads", help="derive the array's loads on one cell from its extraction and pitch")
+    loads_command = commands.add_parser("loads", help="estimate the array's loads on one cell from the lone cell's extraction and pitch, as the search does")
     loads_command.add_argument("--variant", default="4t2t")
     loads_command.add_argument("--sizes", help="sizes file (default sizes/cimVARIANT.toml)")
-    loads_command.add_argument("--out", help="loads file to write (default loads/cimVARIANT.toml)")
+    loads_command.add_argument("--out", required=True, help="loads file to write")
     loads_command.set_defaults(function=command_loads)
     commands.add_parser("results", help="the cell results table of a signoff run (elmsize results --help)", add_help=False)
     args = parser.parse_args(argv)

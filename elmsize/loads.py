@@ -10,6 +10,7 @@ class LoadsError(Exception):
 
 TABLES = {
     "product_track": {"length_um": (1.0, 1000.0), "c_ground_ff": (0.0, 200.0), "c_neighbour_ff": (0.0, 200.0), "r_ohm": (0.0, 10000.0)},
+    "victim_track": {"c_ground_ff": (0.0, 200.0), "c_neighbour_ff": (0.0, 200.0), "r_ohm": (0.0, 10000.0)},
     "bitline": {"c_ff": (0.0, 1000.0)},
     "in_line": {"c_ff": (0.0, 2000.0), "r_ohm": (0.0, 10000.0)},
     "wl_line": {"c_ff": (0.0, 2000.0), "r_ohm": (0.0, 10000.0)},

@@ -47,8 +47,10 @@ def test_read_level_follows_the_sized_offset(setup):
 def test_cim_deck_has_the_victim_between_rising_neighbours(setup):
     loaded, array_loads, chosen_kit, schematic = setup
     deck = benches.render("cim", loaded, array_loads, chosen_kit, schematic)
-    assert f"cleft_c pl_c aggressor {array_loads.product_track.c_neighbour_ff}f" in deck
-    assert f"cright_c pl_c aggressor {array_loads.product_track.c_neighbour_ff}f" in deck
+    assert f"cleft_c pl_c aggressor {array_loads.victim_track.c_neighbour_ff}f" in deck
+    assert f"cleft_a pl_a 0 {array_loads.product_track.c_neighbour_ff}f" in deck
+    assert f"cright_c pl_c aggressor {array_loads.victim_track.c_neighbour_ff}f" in deck
+    assert f"ctrack_c pl_c 0 {array_loads.victim_track.c_ground_ff / 2}f" in deck
     assert re.search(r"(?m)^vaggressor aggressor 0 pwl\(0 0 1\.5n 0 1\.6n \{vdd\}", deck)
     assert "xinv_a out_a a_strip sup_a 0 sg13g2_inv_1" in deck
     assert "cload_a out_a 0 5f" in deck

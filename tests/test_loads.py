@@ -8,12 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "loads"
 
 
-def test_committed_loads_are_estimates_with_every_value():
+def test_committed_loads_are_extracted_with_every_value():
     loaded = loads.load(ROOT / "loads" / "cim4t2t.toml")
-    assert loaded.variant == "4t2t" and loaded.status == "estimate"
+    assert loaded.variant == "4t2t" and loaded.status == "extracted"
     assert loaded.bitline.c_ff > 0 and loaded.product_track.c_neighbour_ff > 0
     assert loaded.wl_line.r_ohm > 0 and loaded.in_line.c_ff > 0
-    assert 'generated_by = "elmsize loads"' in (ROOT / "loads" / "cim4t2t.toml").read_text()
+    assert ('generated_by = "elmsize build (signoff extract of cim4t2t_array8x8 and cim4t2t)"'
+            in (ROOT / "loads" / "cim4t2t.toml").read_text())
 
 
 def test_missing_file_names_the_path(tmp_path):
@@ -40,4 +41,11 @@ def test_bench_build_fails_on_a_bad_loads_file(tmp_path, capsys):
     code = cli.main(["build", "--out", str(tmp_path), "--loads", str(CASES / "missing_bitline_c.toml")])
     assert code == 2
     assert "missing key 'bitline.c_ff'" in capsys.readouterr().err
+    assert not (tmp_path / "benches").exists()
+
+
+def test_build_elsewhere_needs_a_loads_file(tmp_path, capsys):
+    code = cli.main(["build", "--out", str(tmp_path)])
+    assert code == 2
+    assert "give --loads" in capsys.readouterr().err
     assert not (tmp_path / "benches").exists()

@@ -1,7 +1,7 @@
 """The generator sweep, judged by signoff: make sweep draws every sizing of
 tests/cases/sweep and runs signoff's drc and lvs on the cell, its 3x3
-tile, its 8-row columns, the restorer strip, the precharge row and the full
-column. This test reads only the report.json of each run."""
+tile, its 8-row columns, the restorer strip, the precharge row, the full
+column and the array. This test reads only the report.json of each run."""
 import json
 import os
 import subprocess
@@ -14,6 +14,7 @@ CASES = sorted(path.stem for path in (ROOT / "tests" / "cases" / "sweep").glob("
 CHECKS = ("drc", "lvs")
 CELL_PARTS = ("cim4t2t", "cim4t2t_tile3x3", "cim4t2t_column8", "cim4t2t_column8x2")
 COLUMN_PARTS = ("cim4t2t_precharge", "cim4t2t_strip", "cim4t2t_column8_full", "cim4t2t_ends")
+ARRAY_PARTS = ("cim4t2t_array8x8",)
 # cases that fail stay in, listed here with what signoff said
 MISSES = {}
 COLUMN_MISSES = {
@@ -21,6 +22,9 @@ COLUMN_MISSES = {
                      "3.765 um column beside the kit inverter, and this cell's is 3.72 um, so the strip, the full "
                      "column and the ends tile are missing files",
 }
+
+# the array holds the strip, so a refused strip leaves no array
+ARRAY_MISSES = {"narrow_access": "elmsize build refuses the strip, which the array holds, so the array is a missing file"}
 
 
 @pytest.fixture(scope="module")
@@ -56,6 +60,16 @@ def test_signoff_passes_drc_and_lvs_on_the_cell_its_tile_and_its_column(reports,
 ])
 def test_signoff_passes_drc_and_lvs_on_the_strip_the_precharge_row_and_the_full_column(reports, case):
     _judge(reports[case], COLUMN_PARTS)
+
+
+@pytest.mark.signoff
+@pytest.mark.parametrize("case", [
+    pytest.param(case, marks=pytest.mark.xfail(reason=ARRAY_MISSES[case], strict=True))
+    if case in ARRAY_MISSES else case
+    for case in CASES
+])
+def test_signoff_passes_drc_and_lvs_on_the_array(reports, case):
+    _judge(reports[case], ARRAY_PARTS)
 
 
 def _judge(path, parts):

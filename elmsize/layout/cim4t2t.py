@@ -73,6 +73,11 @@ class Plan:
     vss_x: float = 0.0
     bl_x: float = 0.0
     blb_x: float = 0.0
+    # Metal3 VDD line, and the Q and QB Metal1 runs in the well gap (Q ends at q_x1, QB begins at qb_x0)
+    vdd_y: float = 0.0
+    run_y: float = 0.0
+    q_x1: float = 0.0
+    qb_x0: float = 0.0
 
     @property
     def pitch(self):
@@ -309,9 +314,11 @@ def _best(sizes):
 
 
 def _plan_of(lay):
+    q_xs = [lay.mn1.column("Q").x] + [column.x for column in lay.mp1.columns if column.net == "Q"]
     return Plan(lay.width, lay.height, lay.fingers, lay.tie, track_x(lay.width), lay.y_strap,
                 vdd_x=lay.x_vdd, vss_x=lay.x_vss, bl_x=snap(lay.mp1.column("BL").x),
-                blb_x=snap(lay.mp2.column("BLB").x))
+                blb_x=snap(lay.mp2.column("BLB").x), vdd_y=lay.y_vdd, run_y=snap(lay.p_bottom - 0.26),
+                q_x1=snap(max(q_xs) + M1 / 2), qb_x0=snap(lay.mn2.column("QB").x - M1 / 2))
 
 
 def plan(sizes):
@@ -322,18 +329,42 @@ def area_um2(sizes):
     return plan(sizes).area
 
 
-def draw(sizes, kit, name="cim4t2t"):
+def draw(sizes, kit, name="cim4t2t", dummy=False):
+    """the bitcell; with dummy, the array's dummy: the same devices and wells, its WL and IN lines stopped short of
+    both side edges so that it joins no row line it abuts, and WL tied to VDD, IN and PL to VSS"""
     lay = _best(sizes)
     d = Drawing(kit)
     d.shapes = lay.d.shapes
     width, height = lay.width, lay.height
 
     _poly(d, lay)
-    _metal1(d, lay, width)
+    _metal1(d, lay, width, dummy)
     _wells(d, lay, width, height)
-    _upper(d, lay, width, height)
+    _upper(d, lay, width, height, dummy)
+    if dummy:
+        _ties(d, lay, width)
     d.rect("prBoundary", 0, 0, width, height)
     return d.cell(name), _plan_of(lay)
+
+
+def _ties(d, lay, width):
+    # word line up to the VDD strap; input line and strap down to the VSS strap
+    strap_x0 = min(track_x(width)[0], lay.x_pl) - VIA / 2 - 0.005
+    strap_x1 = track_x(width)[-1] + VIA / 2 + 0.005
+    if not strap_x0 + VIA / 2 <= lay.x_vss <= strap_x1 - VIA / 2:
+        raise LayoutError(f"the VSS strap at x = {lay.x_vss} um misses the PL strap of the dummy")
+    if not MX_SPACE + VIA / 2 + VIA_ENDCAP <= lay.x_vss <= width - MX_SPACE - VIA / 2 - VIA_ENDCAP:
+        raise LayoutError(f"the VSS strap at x = {lay.x_vss} um misses the dummy's IN line")
+    if lay.tie != "end" and not M1_SPACE + PAD_SHORT / 2 <= lay.x_vdd <= width - M1_SPACE - PAD_SHORT / 2:
+        raise LayoutError(f"the VDD strap at x = {lay.x_vdd} um misses the dummy's WL line")
+    if lay.tie == "end":
+        # the strap's Via1 on the tie sits under the word line, too close for a second one: join them in Metal1
+        d.rect("Metal1", lay.x_tie - M1 / 2, (lay.tie_box[1] + lay.tie_box[3]) / 2, lay.x_tie + M1 / 2, lay.y_wl)
+    else:
+        d.centred("Metal1", lay.x_vdd, lay.y_wl, PAD_SHORT, VIA + 0.02)
+        d.centred("Via1", lay.x_vdd, lay.y_wl, VIA, VIA)
+    d.centred("Via2", lay.x_vss, lay.y_in, VIA, VIA)
+    d.centred("Via2", lay.x_vss, lay.y_strap, VIA, VIA)
 
 
 def _poly(d, lay):
@@ -366,7 +397,7 @@ def _poly(d, lay):
         d.centred("Cont", gate.x, y, CONTACT, CONTACT)
 
 
-def _metal1(d, lay, width):
+def _metal1(d, lay, width, dummy=False):
     # substrate tie and VSS rail centred on the bottom edge, shared with the mirrored row below
     d.rect("Activ", EDGE_HALF_SPACE, -TIE / 2, width - EDGE_HALF_SPACE, TIE / 2)
     d.rect("pSD", 0, -TIE / 2 - PSD_TIE, width, TIE / 2 + PSD_TIE)
@@ -406,6 +437,9 @@ def _metal1(d, lay, width):
 
     # word line
     y_wl = lay.y_wl
+    if dummy:
+        d.hline("Metal1", M1_SPACE, width - M1_SPACE, y_wl, M1)
+        return
     d.hline("Metal1", 0.0, width, y_wl, M1)
     d.label("Metal1", "WL", width / 2, y_wl)
     d.label("Metal1", "VSS", width / 2, 0.0)
@@ -441,7 +475,7 @@ def _wells(d, lay, width, height):
     d.centred("Metal1", cx, cy, TIE_PAD, TIE_PAD_HEIGHT)
 
 
-def _upper(d, lay, width, height):
+def _upper(d, lay, width, height, dummy=False):
     # VDD: tie up to the Metal3 line, Metal2 strap down the cell
     cx = lay.x_tie
     d.centred("Via1", cx, lay.y_vdd, VIA, VIA)
@@ -449,7 +483,8 @@ def _upper(d, lay, width, height):
         d.centred("Metal2", cx, lay.y_vdd, PAD_SHORT, PAD_LONG)
     d.centred("Via2", cx, lay.y_vdd, VIA, VIA)
     d.hline("Metal3", 0.0, width, lay.y_vdd, MX)
-    d.label("Metal3", "VDD", width / 2, lay.y_vdd)
+    if not dummy:
+        d.label("Metal3", "VDD", width / 2, lay.y_vdd)
     d.vline("Metal2", lay.x_vdd, 0.0, height, MX)
     if lay.tie == "above":
         d.centred("Via2", lay.x_vdd, lay.y_vdd, VIA, VIA)
@@ -464,8 +499,11 @@ def _upper(d, lay, width, height):
     d.centred("Via1", lay.x_in, lay.y_strap, VIA, VIA)
     d.rect("Metal2", lay.x_in - MX / 2, lay.y_in - 0.145, lay.x_in + MX / 2, lay.y_strap + 0.145)
     d.centred("Via2", lay.x_in, lay.y_in, VIA, VIA)
-    d.hline("Metal3", 0.0, width, lay.y_in, MX)
-    d.label("Metal3", "IN", width / 2, lay.y_in)
+    if dummy:
+        d.hline("Metal3", MX_SPACE, width - MX_SPACE, lay.y_in, MX)
+    else:
+        d.hline("Metal3", 0.0, width, lay.y_in, MX)
+        d.label("Metal3", "IN", width / 2, lay.y_in)
 
     # bitlines on Metal2 over the shared source
     for strip_, net in ((lay.mp1, "BL"), (lay.mp2, "BLB")):
@@ -474,7 +512,8 @@ def _upper(d, lay, width, height):
         d.rect("Metal1", column.x - BL_PAD / 2, y - PAD_SHORT / 2, column.x + BL_PAD / 2, y + PAD_SHORT / 2)
         d.centred("Via1", column.x, y, VIA, VIA)
         d.vline("Metal2", column.x, 0.0, height, MX)
-        d.label("Metal2", net, column.x, height / 2)
+        if not dummy:
+            d.label("Metal2", net, column.x, height / 2)
 
     # product line up to the strap under the bus
     d.centred("Via1", lay.x_pl, lay.y_strap, VIA, VIA)

@@ -104,6 +104,7 @@ def tables(plan, ports_found):
     row = ROW_CELLS * plan.width
     return {
         "product_track": track,
+        "victim_track": {key: track[key] for key in ("c_ground_ff", "c_neighbour_ff", "r_ohm")},
         "bitline": {"c_ff": round((COLUMN_ROWS - 1) * ports_found.bl_ff, 2)},
         "in_line": {"c_ff": round((ROW_CELLS - 1) * (ports_found.in_ff + track_total + RESTORER_INPUT_FF), 2),
                     "r_ohm": round(IN_R_OHM_PER_UM * row, 2)},
@@ -127,6 +128,7 @@ def loads_text(sizes, plan, ports_found, values, command):
             "so a wider bus pitch is taken as coupling as much; one neighbour in the bench stands for both tracks on "
             "its side",
         ],
+        "victim_track": ["the estimate's one track serves the victim case too"],
         "bitline": [
             f"{COLUMN_ROWS - 1} more cells at {ports_found.bl_ff:.2f} fF each, the BL pin of the extracted cell near "
             f"VDD at {PORT_CORNER};",

@@ -20,6 +20,12 @@ c_ground_ff = 0.4
 c_neighbour_ff = 2.54
 r_ohm = 19.0
 
+[victim_track]
+# the product track serves the victim case too
+c_ground_ff = 0.4
+c_neighbour_ff = 2.54
+r_ohm = 19.0
+
 [bitline]
 # 9 more cells on the bitline (7 core rows and 2 dummy rows) at 2.60 fF each, the BL port capacitance of the
 # extracted cim4t2t near VDD at tt_1p20_27 (doc/probes/port_loads.sp, BL ramped from VDD to VDD - 0.2 V);

@@ -16,6 +16,12 @@ c_ground_ff = 2.6
 c_neighbour_ff = 2.8
 r_ohm = 18.0
 
+[victim_track]
+# the product track serves the victim case too
+c_ground_ff = 2.6
+c_neighbour_ff = 2.8
+r_ohm = 18.0
+
 [bitline]
 # 9 more cells on the bitline (7 core rows and 2 dummy rows) at 3.85 fF each, the BL port capacitance of the
 # extracted cim4t2t near VDD at tt_1p20_27 (ramp from VDD to VDD - 0.2 V); the bench's own cell, its

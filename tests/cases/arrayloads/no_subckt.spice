@@ -1,0 +1,3 @@
+* devices without their .subckt
+X0 x_0_0_q WL_0 BL_0 VDD sg13_lv_pmos w=5.85u l=0.34u
+Cw0 BL_0 VSS 1e-15

@@ -1,6 +1,6 @@
 # elmsize
 
-elmsize sizes, draws and signs off digital compute-in-memory bitcells on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The product cell is cim4t2t, the loadless 4T+2T bitcell of "A Compact 4T+2T SRAM-Based Digital Compute-in-Memory Bitcell with Reduced Transistor Count for Energy-Efficient Bitwise MAC Operations in 45 nm CMOS" (Sections 2 and 3.1), with a 2T multiplier that drives the product line PL = IN·W from the stored complement QB. The restorer strip, the precharge row and one full column are drawn and signed off; the 6T+2T peer, the 8x8 array, and the LEF, Verilog and datasheet views follow the same flow and are not built yet (see signoff/pending).
+elmsize sizes, draws and signs off digital compute-in-memory bitcells on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The product cell is cim4t2t, the loadless 4T+2T bitcell of "A Compact 4T+2T SRAM-Based Digital Compute-in-Memory Bitcell with Reduced Transistor Count for Energy-Efficient Bitwise MAC Operations in 45 nm CMOS" (Sections 2 and 3.1), with a 2T multiplier that drives the product line PL = IN·W from the stored complement QB. The restorer strip, the precharge row, one full column and the 8x8 array with its dummy ring are drawn and signed off in DRC, LVS and pex, and the cell benches carry the loads of the extracted array; the array's fill, the array benches, the 6T+2T peer, and the LEF, Verilog and datasheet views follow the same flow and are not built yet (see signoff/pending).
 
 ## Set-up and use
 
@@ -8,10 +8,10 @@ On a fresh machine, from a clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | creates `.venv` and installs the Python packages, renders the schematic, draws the layout and runs `signoff run signoff/cim.toml` on the default variant (4t2t) |
+| `make signoff` | creates `.venv` and installs the Python packages, renders the schematic, draws the layouts, extracts the array's loads and runs `signoff run signoff/cim.toml` on the default variant (4t2t) |
 | `make test` | creates `.venv` if needed and runs the pytest tests |
 
-Other targets: `make build` (the schematics, the layout, the 3x3 tile, the 8-row column, two columns side by side, the restorer strip, the precharge row, the full column and the tile of both against a dummy row's edge, each with its generated schematic, and the bench decks under build/), `make sweep` (each sizing of tests/cases/sweep drawn and judged by `signoff run signoff/sweep.toml --only drc,lvs`) and `make clean`. `VARIANT=...` selects a variant once there is more than one.
+Other targets: `make build` (the schematics, the layout, the 3x3 tile, the 8-row column, two columns side by side, the restorer strip, the precharge row, the full column, the tile of both against a dummy row's edge and the 8x8 array, each with its generated schematic; then `signoff extract` of the array and the cell, the loads file build/loads/cim4t2t.toml, and the bench decks with those loads, all under build/), `make sweep` (each sizing of tests/cases/sweep drawn and judged by `signoff run signoff/sweep.toml --only drc,lvs`) and `make clean`. `VARIANT=...` selects a variant once there is more than one.
 
 ## Sizing
 
@@ -22,7 +22,7 @@ Other targets: `make build` (the schematics, the layout, the 3x3 tile, the 8-row
 | `.venv/bin/elmsize size --hand` | the hand equations: the access-PMOS to driver off-current ratio for hold, the beta ratio at the read level and the pull ratio for write, each at the corner where it binds, and a start point (`--out FILE` writes it) |
 | `.venv/bin/elmsize size --trials N --seed S` | the two-tier search (Optuna) from the sizes file: each candidate is drawn, extracted with `signoff extract signoff/search.toml` and screened at the least-margin corners with a 2.3-sigma hold run, the best `--full` (default 3) are run at all 45 corners and in the Monte Carlo, and the sizes file is rewritten; each candidate carries the loads derived from its own extraction and pitch unless `--loads` names a file |
 | `.venv/bin/elmsize size --screen-only --candidates FILE` | screens the start and the fixed candidates of FILE and keeps the best, with no full run |
-| `.venv/bin/elmsize loads` | derives the array's loads on one cell (loads/cim4t2t.toml) from the drawn and extracted cell of the sizes file: pin capacitances of BL, IN and WL and a product track of ten rows; `make build` derives them again into build/loads, and signoff's rebuilt check fails a stale file |
+| `.venv/bin/elmsize loads --out FILE` | the estimate of the array's loads from the lone cell of the sizes file (pin capacitances of BL, IN and WL and a product track of ten rows), as the sizing search derives it for each candidate; the committed loads/cim4t2t.toml is the extracted array's, a copy of build/loads/cim4t2t.toml from `make build`, and signoff's rebuilt check fails a stale one |
 | `make attempt ATTEMPT=CELL/NAME` | signs off doc/attempts/CELL/NAME.toml (for example `make attempt ATTEMPT=cim4t2t/area_1`) in a copy of the project and writes doc/attempts/CELL/NAME.md |
 | `.venv/bin/python -m elmsize.sizing.options` | the standby word-line and NWell-bias options of the study, on the schematic |
 
@@ -34,17 +34,17 @@ The Python packages come from PyPI by name: numpy, scipy, optuna, jinja2, gdstk,
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/cim.toml` judges what the build has made: DRC with the kit's deck, LVS against the rendered schematic, parasitic extraction (of the cell, its 3x3 tile, the 8-row column with its product bus and two such columns, the restorer strip with the kit's sg13g2_inv_1 placed by reference, the precharge row and the full column, whose schematics are generated from the same placement), and every row of the locked specification (signoff/cim.limits.toml, an exact copy of the locked table) on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with one row and a plain reason each. CI (.ci/run) prints that list after every run.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/cim.toml` judges what the build has made: DRC with the kit's deck, LVS against the rendered schematic, parasitic extraction (of the cell, its 3x3 tile, the 8-row column with its product bus and two such columns, the restorer strip with the kit's sg13g2_inv_1 placed by reference, the precharge row, the full column and the 8x8 array, whose schematics are generated from the same placement), and every row of the locked specification (signoff/cim.limits.toml, an exact copy of the locked table) on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with one row and a plain reason each. CI (.ci/run) prints that list after every run.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| elmsize/ | the Python package: kit facts, rule values and the kit's own cells (kit.py), sizes (sizes.py), array loads (loads.py), schematic rendering (netlist.py), bench rendering (benches.py), the ngspice runner for the project's own simulations (spice.py), Liberty tables (liberty.py), the results table (results.py), the hand equations and the sizing search (sizing/), layout generators, the tile and the columns with their schematics, the restorer strip (layout/strip.py), the precharge row (layout/precharge.py) and the full column (layout/full_column.py) (layout/) |
+| elmsize/ | the Python package: kit facts, rule values and the kit's own cells (kit.py), sizes (sizes.py), array loads (loads.py), schematic rendering (netlist.py), bench rendering (benches.py), the ngspice runner for the project's own simulations (spice.py), Liberty tables (liberty.py), the results table (results.py), the hand equations and the sizing search (sizing/), layout generators, the tile and the columns with their schematics, the restorer strip (layout/strip.py), the precharge row (layout/precharge.py), the full column (layout/full_column.py) and the array (layout/array.py) (layout/), and the loads from the extracted array (arrayloads.py) |
 | cells/ | Jinja2 schematics of the cells |
 | benches/ | Jinja2 bench decks: hold, read, write, cim, drift and bitline_low |
 | sizes/ | the sizes of each variant, written by the search, and its search space (VARIANT.bounds.toml) |
-| loads/ | the loads that the array puts on one cell, derived from the extracted cell by `elmsize loads` until the array is extracted |
-| signoff/ | cim.toml (the cell, its 3x3 tile, the columns and the benches) with cim.4t2t.toml (entries of the 4t2t variant only, such as the scorer fault), sweep.toml (the generator sweep, drc and lvs only), search.toml (the search's extraction of each candidate), the locked limits and the pending list |
+| loads/ | the loads that the array puts on one cell, written by `make build` from the extracted array |
+| signoff/ | cim.toml (the cell, its 3x3 tile, the columns, the array and the benches) with cim.4t2t.toml (entries of the 4t2t variant only, such as the scorer fault), sweep.toml (the generator sweep, drc and lvs only), search.toml (the search's extraction of each candidate), the locked limits and the pending list |
 | tests/ | pytest tests, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for deliberate test bugs that are applied to a copy only |
 | doc/ | the design review table, operating conditions, the layout description, the sizing study with its recorded attempts (attempts/) and lever candidates (study/), and probe reports |
