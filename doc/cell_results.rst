@@ -4,12 +4,13 @@ Cell results of cim4t2t
 Every row of the table that concerns the lone cell is measured by
 ``signoff run signoff/cim.toml`` on the R and C extracted cim4t2t, at the 45
 corners of the locked table and in 40 fixed-seed mismatch samples where a row
-asks for them. The benches carry the loads that the 8x8 array will put on the
-cell. The figures below come from the signoff run in CI of commit b4ed0a9 on
-a clean clone, 2026-12-24 (verdict SIGNOFF OPEN, sizes of sizes/cim4t2t.toml
-from the sizing search, loads of loads/cim4t2t.toml derived for them, the
-straight-bus floor plan of doc/layout.rst), and the table is generated from
-that run by ``elmsize results``.
+asks for them. The benches carry the loads that the extracted 8x8 array puts
+on the cell. The figures below come from ``signoff run signoff/cim.toml`` on
+8 cores of the working tree that became commit dbe4c45, 2026-12-24 (verdict
+SIGNOFF OPEN, sizes of sizes/cim4t2t.toml from the sizing search, loads of
+loads/cim4t2t.toml from the extraction of the array, the straight-bus floor
+plan of doc/layout.rst), and the table is generated from that run by
+``elmsize results``.
 
 Benches
 -------
@@ -63,10 +64,10 @@ of the row's IN line are not counted.
 Periphery and loads
 -------------------
 
-The array's loads come from loads/cim4t2t.toml, which ``elmsize loads``
-derives from the extracted cell's pin charges and its pitch. They are
-estimates until the array is extracted, and the file gives how each was
-reached.
+The array's loads come from loads/cim4t2t.toml, which ``make build`` writes
+from the extraction of the drawn array and the pin charges of the extracted
+cell (doc/layout.rst, Loads of the array on one cell). The file gives how
+each was reached.
 
 .. list-table::
    :header-rows: 1
@@ -74,19 +75,22 @@ reached.
    * - Load or device
      - Value
    * - bitline, each of BL and BLB
-     - 66.4 fF for nine more cells of the column, a 2.0/0.13 um precharge PMOS and a 1.0/0.13 um write-driver NMOS
+     - 71.1 fF for the wire and nine more cells of the column, a 2.0/0.13 um precharge PMOS and a 1.0/0.13 um write-driver NMOS
    * - product track
-     - 78.8 um, 0.89 fF to ground (split over its 42.4 ohm), 5.67 fF to each of two neighbouring tracks, per um as in the extraction of cim4t2t_column8
+     - 100.9 um, 5.18 fF to ground (split over its 106.7 ohm), 4.94 fF to each of two neighbouring tracks, the most wired track of the array (PL_0 of core column 1)
+   * - victim track, in the victim case
+     - 3.09 fF to ground (split over its 130.9 ohm), 5.03 fF to each of two rising neighbours, the track whose neighbours hold the largest share of its capacitance (PL_3 of core column 1)
    * - restorer
      - MNR (0.85/0.13 um), the keeper MNK (0.15/2.15 um, gate on the restorer output) and the kit's sg13g2_inv_1 into 5 fF
    * - IN line
-     - 22.1 ohm and 138.2 fF, from an ideal edge of 100 ps
+     - 38.1 ohm and 162.4 fF, from an ideal edge of 100 ps
    * - word line
-     - 36.2 ohm and 500.2 fF, from an ideal edge of 100 ps
+     - 42.1 ohm and 505.0 fF, from an ideal edge of 100 ps
 
-The precharge PMOS, the write driver, MNR and MNK are bench devices that the
-layouts do not hold yet. signoff notes them as kit devices that are in no
-layout.
+The precharge PMOS, MNR and MNK are drawn in the array's precharge rows and
+strips, but in the cell benches they stand as bench devices beside the
+extracted cell, with the write driver. signoff notes them as kit devices that
+are in no layout.
 
 Results
 -------
@@ -104,13 +108,17 @@ study (doc/sizing_study.rst), at all 45 corners and in the Monte Carlo. Hold
 has its least margin at fs_1p32_85 (17.2 mV), and hold_mc_hot, 40 samples
 there, moves at most 67.8 mV (sample 21), where the first sizing lost its
 high node (762.4 mV). bitline_low is 115.3 mV at ff_1p32_85. The read is
-bounded on both sides by the read offset of 0.57 V: the split is 87.1 mV at
-ss_1p08_m40 and the disturb 0.211 V at sf_1p08_85. Writes take at most
-89 ps. The CIM delay is 206.3 ps at ss_1p08_27 with MPM of 1.9/0.15 um, and
+bounded on both sides by the read offset of 0.57 V: the split is 88.0 mV at
+ss_1p08_m40 and the disturb 0.218 V at sf_1p08_85. Writes take at most
+89 ps. The CIM delay is 224.5 ps at ss_1p08_27 with MPM of 1.9/0.15 um, and
 the victim case gives no level error at any corner, because the restorer's
-keeper (0.15/2.15 um) holds a low product line against its neighbours. QB
-moves at most 71.2 mV in the drift bench, at ff_1p32_85, because the wide MPM
-couples IN into QB.
+keeper (0.15/2.15 um) holds a low product line against its neighbours (the
+victim rises to 0.616 V at ss_1p32_27). QB moves at most 65.7 mV in the drift
+bench, at ff_1p32_85, because the wide MPM couples IN into QB.
+
+With the estimate of the lone cell (the CI run of commit b4ed0a9) the CIM
+delay was 206.3 ps, the split 87.1 mV and the disturb 0.211 V. The array's
+longer and more coupled track costs 18.2 ps of CIM delay at ss_1p08_27.
 
 Rows that are not met
 ---------------------

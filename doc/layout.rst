@@ -352,7 +352,7 @@ odd, as in the 8-row column, the bottom dummy row turns its NWell edge to the
 strips and the top dummy row turns its NWell edge to the precharge rows (the
 pairing that cim4t2t_ends checks). Columns are placed by translation.
 
-.. list-table:: Floor plan (``elmsize build --variant 4t2t`` on sizes/cim4t2t.toml, the working tree that became commit ARRAY_COMMIT)
+.. list-table:: Floor plan (``elmsize build --variant 4t2t`` on sizes/cim4t2t.toml, the working tree that became commit dbe4c45)
    :header-rows: 1
 
    * - Part
@@ -467,7 +467,7 @@ rebuilt check holds the two equal. Where lines are equal but for the last
 bits of their sums, the first in order is taken, so the file is the same on
 every run.
 
-.. list-table:: The estimate from the lone cell (loads/cim4t2t.toml of commit 56b4c8f) and the extraction of the array (``make build`` on the working tree that became commit ARRAY_COMMIT)
+.. list-table:: The estimate from the lone cell (loads/cim4t2t.toml of commit 56b4c8f) and the extraction of the array (``make build`` on the working tree that became commit dbe4c45)
    :header-rows: 1
 
    * - Load
@@ -500,7 +500,8 @@ the tracks on its left and 5.62 fF to those on its right, and PL_3 holds
 70 % of its wiring in coupling against 61 % for PL_0.
 
 tests/test_loads_hand.py extracts the array in a temporary copy and holds
-the bitline to a hand calculation: the extracted wire of BLB_0 (16.40 fF)
+the bitline to a hand calculation. On the working tree that became commit
+dbe4c45, the extracted wire of BLB_0 (16.40 fF)
 and the junction, overlap and outer fringe of its 20 access fingers from the
 kit's lv PMOS card at 0.1 V reverse bias (70.68 fF) give 87.08 fF, against
 78.50 fF from the loads file with the bench's own cell (within 15 %, which
@@ -540,6 +541,10 @@ Nine cells are listed in signoff/cim.toml, each with a schematic that
 In the signoff run of commit 4caba2b drc, lvs and pex passed on the first
 four, and in the CI run of commit 428a918 on all eight (the full column has
 82 devices, 30 ports and 150.6 fF of wiring in its c extraction).
+In ``signoff run signoff/cim.toml`` on the working tree that became commit
+dbe4c45, drc, lvs and pex passed on all nine. The array's extraction holds
+1072 devices, 100 ports and 1399 fF of wiring with 11790 resistors, and
+netgen matched 972 devices and 364 nets on each side.
 The generator sweep is judged the same way: ``make sweep`` draws each sizing
 of tests/cases/sweep into build/sweep/CASE and calls
 ``signoff run signoff/sweep.toml -D case=CASE --only drc,lvs`` on the cell,

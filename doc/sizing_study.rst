@@ -53,8 +53,9 @@ hold_mc_hot.
 The cell draws to a 5.36 x 7.88 um pitch and a 43.20 um2 bounding box, with
 two access fingers of 5.85 um each. The loads derived for it put 66.4 fF on
 each bitline, 500 fF on the word line and a product track of 78.8 um with
-5.67 fF to each neighbour (loads/cim4t2t.toml). Every row of the table but
-area is met. The figures below are those of ``make attempt-area_3`` on commit
+5.67 fF to each neighbour (loads/cim4t2t.toml before commit dbe4c45). Every
+row of the table but area is met, and it still is with the loads of the
+extracted array (doc/cell_results.rst). The figures below are those of ``make attempt-area_3`` on commit
 44f48ab, signoff run on this sizing in a copy of the project; its rerun as
 ``make attempt ATTEMPT=cim4t2t/area_3`` on commit 2c608c3, with the strip, the
 precharge row and the full column listed, printed the same table, and so did
@@ -163,8 +164,10 @@ gates, the IN line their multipliers and product tracks, and the product
 track runs the height of ten rows. ``elmsize loads`` derives them from the
 extracted cell's pin charges at tt_1p20_27 and from its pitch, with the
 product track's capacitance and resistance per um taken from the extraction
-of the drawn column (loads/cim4t2t.toml is written so, and ``make build``
-derives it again for signoff's rebuilt check). For the first sizing this
+of the drawn column, and the search derives them so for each candidate.
+loads/cim4t2t.toml was written so until commit dbe4c45. Since then it holds
+the loads of the extracted array (doc/layout.rst, Loads of the array on one
+cell), which ``make build`` writes again for signoff's rebuilt check. For the first sizing this
 gives the loads of the earlier file within 9 % (tests/test_cellloads.py).
 
 A first search of 320 trials kept the loads of the first sizing for every
