@@ -39,15 +39,11 @@ def mirrored(i):
 
 def place(i, j, cell_plan):
     """origin and reflection of the bitcell position (i, j); core cell (r, c) is at (r + 1, c + 1)"""
-    x = j * cell_plan.width
-    if mirrored(i):
-        return (x, (i + 1) * cell_plan.height), True
-    return (x, i * cell_plan.height), False
+    return build.place(i, j, cell_plan, mirrored(i))
 
 
 def placed_point(point, i, j, cell_plan):
-    (x0, y0), flip = place(i, j, cell_plan)
-    return x0 + point[0], y0 - point[1] if flip else y0 + point[1]
+    return build.placed_point(point, i, j, cell_plan, mirrored(i))
 
 
 @dataclass(frozen=True)

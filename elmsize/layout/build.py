@@ -94,17 +94,17 @@ def mirrored(row):
     return row % 2 == 1
 
 
-def place(row, column, layout_plan):
-    """origin and reflection of the cell in row r and column c"""
+def place(row, column, layout_plan, flip=None):
+    """origin and reflection of the cell in row r and column c; flip overrides the rows' own mirroring"""
     x = column * layout_plan.width
-    if mirrored(row):
+    if mirrored(row) if flip is None else flip:
         return (x, (row + 1) * layout_plan.height), True
     return (x, row * layout_plan.height), False
 
 
-def placed_point(point, row, column, layout_plan):
-    (x0, y0), flip = place(row, column, layout_plan)
-    return x0 + point[0], y0 - point[1] if flip else y0 + point[1]
+def placed_point(point, row, column, layout_plan, flip=None):
+    (x0, y0), flipped = place(row, column, layout_plan, flip)
+    return x0 + point[0], y0 - point[1] if flipped else y0 + point[1]
 
 
 def _array(cell, layout_plan, name, rows, columns, net):
