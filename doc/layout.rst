@@ -388,8 +388,11 @@ Metal2 are those of the cell (tests/test_array.py compares them). Only its
 metal ties differ. Its WL line on Metal1 and its IN line on Metal3 stop
 0.18 um and 0.21 um short of both side edges, so a dummy joins no row line of
 the core cell beside it. A Via1 on a 0.29 x 0.21 um Metal1 pad ties its word
-line to the cell's Metal2 VDD strap, so the dummy's word line stays off. Two
-Via2 tie its IN line and its PL strap to the Metal2 VSS strap. The dummies of
+line to the cell's Metal2 VDD strap, so the dummy's word line stays off.
+Where the cell's NWell tie sits at the end of the PMOS row, under the VDD
+strap, that Via1 would come too close to the strap's own Via1 on the tie
+(V1.b), and a Metal1 jumper from the tie's pad up to the word line takes its
+place. Two Via2 tie its IN line and its PL strap to the Metal2 VSS strap. The dummies of
 the top and bottom rows of a core column share that column's bitlines by
 abutment and load them as its ninth and tenth cell. In the dummy columns the
 generator drops two Via2 in each cell where the Metal2 bitlines cross the
@@ -553,7 +556,16 @@ ends tile. In the CI run of commit 428a918 all six cases passed on the cell,
 the tile and the columns, and five on the other four parts. The generator
 refuses narrow_access's strip (above), and tests/test_sweep.py lists that case
 as a miss. The test reads only each run's report.json. The project runs no DRC
-deck of its own and reads no DRC report.
+deck of its own and reads no DRC report. The array joined the sweep in
+commit dbe4c45. Its first drawing broke V1.b 36 times in the sweep case
+minimum_devices, once in each dummy, where the word line's Via1 met the VDD
+strap's Via1 on a tie at the row's end. With the Metal1 jumper in its place
+drc and lvs passed on that case and on small_cell, the other case with the
+tie at the row's end (``make sweep-minimum_devices`` and ``make
+sweep-small_cell`` on the working tree that became commit dbe4c45). In the
+CI run of commit 254c68b the array passed on every case but narrow_access,
+whose array is not drawn because its strip is refused (tests/test_sweep.py
+lists it as a miss).
 
 The rerun of the sizing study's attempt area_2 after commit 364a332 found the
 strip in breach of M1.b on that sizing: its keeper of 0.25 x 2 um puts the
