@@ -407,6 +407,15 @@ def _input_lines(array, cell, ports_found, rows, tracks):
     return lines, cells, own, per_cell
 
 
+def _row_notes(array, lines, net, resistive, count, wiring, own, cells):
+    return [
+        f"{array.spelled(net)}, the largest of {len(lines)} rows: {count} cells, {wiring:.2f} fF of wiring less the "
+        f"cell's own {own:.2f} fF;",
+        cells,
+        f"r_ohm of {array.spelled(resistive)}, from its port to the farthest device terminal",
+    ]
+
+
 def _track_order(tracks):
     return {net: (int(column), int(row)) for net, (row, column) in tracks.items()}
 
@@ -522,23 +531,15 @@ def derive(array, cell, ports_found, length_um):
     ]
     net, resistive = _worst(inputs), _worst(inputs, 1)
     _, _, count, wiring, behind = inputs[net]
-    input_notes = [
-        f"{array.spelled(net)}, the largest of {len(inputs)} rows: {count} cells, {wiring:.2f} fF of wiring less the "
-        f"cell's own {input_own:.2f} fF;",
-        f"{_more(count)} at {input_per_cell:.2f} fF each (the IN pin {ports_found.in_ff:.2f} fF less the "
-        f"cell's IN and PL wiring), their product lines {behind:.2f} fF and {RESTORER_INPUT_FF} fF of restorer "
-        "input each;",
-        f"r_ohm of {array.spelled(resistive)}, from its port to the farthest device terminal",
-    ]
+    input_notes = _row_notes(array, inputs, net, resistive, count, wiring, input_own,
+                             f"{_more(count)} at {input_per_cell:.2f} fF each (the IN pin {ports_found.in_ff:.2f} fF "
+                             f"less the cell's IN and PL wiring), their product lines {behind:.2f} fF and "
+                             f"{RESTORER_INPUT_FF} fF of restorer input each;")
     net, resistive = _worst(word), _worst(word, 1)
     _, _, count, wiring = word[net]
-    word_notes = [
-        f"{array.spelled(net)}, the largest of {len(word)} rows: {count} cells, {wiring:.2f} fF of wiring less the "
-        f"cell's own {word_own:.2f} fF;",
-        f"{_more(count)} at {word_per_cell:.2f} fF each, the WL pin {ports_found.wl_ff:.2f} fF less its "
-        "wiring;",
-        f"r_ohm of {array.spelled(resistive)}, from its port to the farthest device terminal",
-    ]
+    word_notes = _row_notes(array, word, net, resistive, count, wiring, word_own,
+                            f"{_more(count)} at {word_per_cell:.2f} fF each, the WL pin {ports_found.wl_ff:.2f} fF "
+                            "less its wiring;")
     track_notes = _track_notes(array, tracks, chosen, "the most wired", ground, track_own, sides,
                                "r_ohm between its farthest device terminals; length from the drawn array")
     victim_notes = _track_notes(array, tracks, victim, "the one whose neighbours hold the largest share",

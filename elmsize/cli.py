@@ -1,5 +1,6 @@
 import argparse
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -75,8 +76,6 @@ def command_build(args):
 
 def extracted_loads(loaded, chosen_kit, cell, array_plan, out, path):
     """signoff extract of the array and the lone cell, the cell's pin capacitance, and the loads file from both"""
-    import subprocess
-
     from . import arrayloads
     from .sizing import cellloads
 

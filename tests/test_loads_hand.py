@@ -58,10 +58,10 @@ def hand_bitline_devices_ff(extraction, bitline):
     edge and gate edge, at the mean reverse bias) and their overlap and outer fringe at the gate (lov of the
     post-layout card is the pre-layout one less 8.85 nm)"""
     card = pmos_parameters()
+    # the access devices; the precharge PMOS (gate on PCH_N) is the bench's own device
     devices = [device for device in extraction.devices
-               if device.is_pmos and arrayloads.net_of(device.source) == bitline and device.parameters.get("l") != "0.13u"]
-    devices += [device for device in extraction.devices
-                if device.is_pmos and arrayloads.net_of(device.drain) == bitline and device.parameters.get("l") != "0.13u"]
+               if device.is_pmos and arrayloads.net_of(device.gate) != "pch_n"
+               and bitline in (arrayloads.net_of(device.source), arrayloads.net_of(device.drain))]
     charge = 0.0
     for device in devices:
         side = "as" if arrayloads.net_of(device.source) == bitline else "ad"

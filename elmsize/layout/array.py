@@ -71,16 +71,6 @@ class ArrayPlan:
         return round(self.width * self.height, 3)
 
 
-def _box(top, kit, layer, x0, y0, x1, y1):
-    number = kit.layer(layer)
-    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number.number, datatype=number.datatype))
-
-
-def _label(top, kit, layer, text, point):
-    number = kit.layer(layer).text
-    top.add(gdstk.Label(text, point, layer=number[0], texttype=number[1]))
-
-
 def draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, precharge_plan, kit, name):
     top = gdstk.Cell(name)
     width, height = cell_plan.width, cell_plan.height
@@ -96,7 +86,7 @@ def draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, prechar
         for j in (0, POSITIONS - 1):
             for x in (cell_plan.bl_x, cell_plan.blb_x):
                 cx, cy = placed_point((x, cell_plan.vdd_y), i, j, cell_plan)
-                _box(top, kit, "Via2", cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2)
+                build._box(top, kit, "Via2", cx, cy, VIA, VIA)
 
     # product bus of each core column from the strip over the bottom dummy row to the top of core row 7, and
     # core row r tapped onto track r; the tracks stop under the top dummy row, which no tap needs
@@ -105,7 +95,7 @@ def draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, prechar
         j = column + 1
         offset = j * width
         for position, (x, layer) in enumerate(zip(cell_plan.bus_x, bus_layers())):
-            _box(top, kit, layer, offset + x - MX / 2, 0.0, offset + x + MX / 2, bus_top)
+            build._box(top, kit, layer, offset + x, bus_top / 2, MX, bus_top)
         for row in range(ROWS):
             y = placed_point((0.0, cell_plan.strap_y), row + 1, j, cell_plan)[1]
             build.tap(top, kit, row, y, cell_plan, offset)
@@ -152,15 +142,19 @@ def schematic(cell):
         for j in range(POSITIONS):
             if is_dummy(i, j):
                 bitlines = ("VDD", "VDD") if j in (0, POSITIONS - 1) else (f"BL_{j - 1}", f"BLB_{j - 1}")
-                lines.append(f"xd_{i}_{j} VDD {bitlines[0]} {bitlines[1]} VSS VSS VDD VSS {cell}")
+                nets = {"WL": "VDD", "BL": bitlines[0], "BLB": bitlines[1], "IN": "VSS", "PL": "VSS"}
+                instance_name = f"xd_{i}_{j}"
             else:
                 row, column = i - 1, j - 1
-                lines.append(f"x_{row}_{column} WL_{row} BL_{column} BLB_{column} IN_{row} PL_{row}_{column} "
-                             f"VDD VSS {cell}")
+                nets = {"WL": f"WL_{row}", "BL": f"BL_{column}", "BLB": f"BLB_{column}", "IN": f"IN_{row}",
+                        "PL": f"PL_{row}_{column}"}
+                instance_name = f"x_{row}_{column}"
+            lines.append(build.instance(instance_name, build.PORTS, {**nets, "VDD": "VDD", "VSS": "VSS"}, cell))
     for column in range(COLUMNS):
-        lines.append(f"xstrip_{column} {' '.join(f'PL_{row}_{column}' for row in range(ROWS))} "
-                     f"{' '.join(f'PN_{row}_{column}' for row in range(ROWS))} PRST VDD VSS {strip.name_of(cell)}")
-        lines.append(f"xpre_{column} BL_{column} BLB_{column} PCH_N VDD {precharge.name_of(cell)}")
+        nets = {port: f"{port}_{column}" if port.startswith(("PL_", "PN_")) else port for port in strip.ports()}
+        lines.append(build.instance(f"xstrip_{column}", strip.ports(), nets, strip.name_of(cell)))
+        nets = {"BL": f"BL_{column}", "BLB": f"BLB_{column}", "PCH_N": "PCH_N", "VDD": "VDD"}
+        lines.append(build.instance(f"xpre_{column}", precharge.ports(), nets, precharge.name_of(cell)))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -176,6 +176,11 @@ def column(cell, layout_plan, name, kit, rows=ROWS, columns=1):
     return top
 
 
+def instance(name, ports, nets, subckt):
+    """an instance line that joins each port of subckt, in the subckt's own order, to nets[port]"""
+    return f"{name} {' '.join(nets[port] for port in ports)} {subckt}"
+
+
 def _schematic(title, note, name, ports, instances):
     lines = [f"* {title}", note, f".subckt {name} {' '.join(ports)}"]
     lines += instances

@@ -347,10 +347,15 @@ def draw(sizes, kit, name="cim4t2t", dummy=False):
     return d.cell(name), _plan_of(lay)
 
 
+def _strap_span(lay, width):
+    """x extent of the PL strap: under every track position and the cell's own PL via"""
+    xs = track_x(width)
+    return min(xs[0], lay.x_pl) - VIA / 2 - 0.005, xs[-1] + VIA / 2 + 0.005
+
+
 def _ties(d, lay, width):
     # word line up to the VDD strap; input line and strap down to the VSS strap
-    strap_x0 = min(track_x(width)[0], lay.x_pl) - VIA / 2 - 0.005
-    strap_x1 = track_x(width)[-1] + VIA / 2 + 0.005
+    strap_x0, strap_x1 = _strap_span(lay, width)
     if not strap_x0 + VIA / 2 <= lay.x_vss <= strap_x1 - VIA / 2:
         raise LayoutError(f"the VSS strap at x = {lay.x_vss} um misses the PL strap of the dummy")
     if not MX_SPACE + VIA / 2 + VIA_ENDCAP <= lay.x_vss <= width - MX_SPACE - VIA / 2 - VIA_ENDCAP:
@@ -519,5 +524,4 @@ def _upper(d, lay, width, height, dummy=False):
     d.centred("Via1", lay.x_pl, lay.y_strap, VIA, VIA)
     d.centred("Metal2", lay.x_pl, lay.y_strap, PAD_SHORT, PAD_LONG)
     d.centred("Via2", lay.x_pl, lay.y_strap, VIA, VIA)
-    xs = track_x(width)
-    d.hline("Metal3", min(xs[0], lay.x_pl) - VIA / 2 - 0.005, xs[-1] + VIA / 2 + 0.005, lay.y_strap, STRAP)
+    d.hline("Metal3", *_strap_span(lay, width), lay.y_strap, STRAP)

@@ -45,11 +45,16 @@ def schematic(cell):
              f".subckt {name} {' '.join(ports())}"]
     for row in range(ROWS):
         lines.append(f"x_{row} WL_{row} BL BLB IN_{row} PL_{row} VDD VSS {cell}")
-    lines.append(f"xstrip {' '.join(f'PL_{k}' for k in range(ROWS))} {' '.join(f'PN_{k}' for k in range(ROWS))} "
-                 f"PRST VDD VSS {strip.name_of(cell)}")
-    lines.append(f"xprecharge BL BLB PCH_N VDD {precharge.name_of(cell)}")
+    lines += _periphery(cell)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def _periphery(cell):
+    """the strip and the precharge row of one column, on the column's own net names"""
+    return [build.instance("xstrip", strip.ports(), {port: port for port in strip.ports()}, strip.name_of(cell)),
+            build.instance("xprecharge", precharge.ports(), {port: port for port in precharge.ports()},
+                           precharge.name_of(cell))]
 
 
 def ends_name(cell):
@@ -98,9 +103,7 @@ def ends_schematic(cell):
              f".subckt {name} {' '.join(ends_ports())}"]
     for row in range(2):
         lines.append(f"x_{row} WL_{row} BL BLB IN_{row} PL_open_{row} VDD VSS {cell}")
-    lines.append(f"xstrip {' '.join(f'PL_{k}' for k in range(ROWS))} {' '.join(f'PN_{k}' for k in range(ROWS))} "
-                 f"PRST VDD VSS {strip.name_of(cell)}")
-    lines.append(f"xprecharge BL BLB PCH_N VDD {precharge.name_of(cell)}")
+    lines += _periphery(cell)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
