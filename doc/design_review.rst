@@ -340,6 +340,8 @@ Before the loads and the fault were written, one reviewer who had no part in
 the array read the requirements and the plan of the array, its dummies, its
 loads and its fault, and ran plain ngspice probes of lone kit devices. The
 array's first drawing had passed drc and lvs when the review began. The
+figures in the Taken column are those of ``make build`` and ``signoff run
+signoff/cim.toml`` on the working tree that became commit dbe4c45. The
 findings and what was done:
 
 .. list-table::
@@ -471,7 +473,7 @@ round 3). The findings and what was done:
      - The spec twin of the Q/QB short alone exceeds the fault budget. It reruns the extracted array pattern at three corners, which at the proxy rate of round 1 (267 to 432 CPU-s for 80 ns) takes 13 to 22 CPU-minutes against 10 for all faults (the design review, round 3).
      - medium
      - The lvs form is in: the q_qb_short [[fault]] entry of signoff/cim.toml adds Metal1 between Q and QB of core cell (3, 4) in the built array, and lvs of cim4t2t_array8x8 must fail. The twin waits for the array benches.
-     - the q_qb_short [[fault]] entry (lvs of the array failed: one NMOS and one net fewer in the layout). The twin and its timed run are open (elmsize:fault_q_qb_short_spec in signoff/pending).
+     - the q_qb_short [[fault]] entry (in signoff's faults check of the CI run of commit 254c68b, lvs of the array failed with one NMOS and one net fewer in the layout). The twin and its timed run are open (elmsize:fault_q_qb_short_spec in signoff/pending).
    * - U4
      - Loads taken from the array's extraction would not be rebuilt in CI. The cell benches are rendered from the committed loads and nothing compares them, so an array change that lengthens a track (about 28 ps per fF at ss_1p08_m40) passes unseen at the 42 corners that only the cell rows cover (the design review, round 3).
      - medium

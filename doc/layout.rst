@@ -137,11 +137,13 @@ is on the same layer with nothing between. In the rc extraction of
 cim4t2t_column8 (``signoff extract signoff/cim.toml cim4t2t_column8``, commit
 4caba2b) a Metal5 track couples 1.60 fF to each Metal5 track two positions
 away and 0.43 fF to each Metal4 track one position away over the 28.2 um of
-the column, against 0.3 fF to static lines. loads/cim4t2t.toml scales these to
-the 35.3 um that a track runs in the array with its dummy rows. With them the
-victim case of the cim bench fails (signoff/pending, cim_levels), so the bus
-as drawn does not close design review finding R1. A shield on the other layer
-or a keeper, each traded against the CIM delay, is left to the sizing study.
+the column, against 0.3 fF to static lines. At commit 4caba2b
+loads/cim4t2t.toml scaled these to the 35.3 um that a track then ran in the
+array with its dummy rows, and with them the victim case of the cim bench
+failed, so the bus as drawn did not close design review finding R1 by
+itself. The sizing study added the restorer's keeper, and with the victim
+track of the extracted array the victim case gives no level error
+(doc/cell_results.rst).
 
 Area
 ----
@@ -492,9 +494,9 @@ every run.
      - 500.15 fF, 36.2 ohm
      - 504.98 fF, 42.1 ohm
 
-The estimate's track left out the 30.0 um that PL_0 runs in the strip beside
-the other restorers' outputs (2.29 fF to the PN lines of the extracted PL_0
-of column 1), and it took less for the supplies and the row lines that the
+In the same extraction, the estimate's track is seen to leave out the 30.0 um
+that PL_0 runs in the strip beside the other restorers' outputs (2.29 fF from
+PL_0 of column 1 to the PN lines), and it took less for the supplies and the row lines that the
 track crosses (2.67 fF to VDD and VSS, 0.83 fF to the IN lines). The
 extraction gives 5.18 fF to other nets in all, against 0.89 fF, with the
 lone cell's own PL wiring taken off both. The estimate's coupling was one
