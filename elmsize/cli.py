@@ -57,8 +57,10 @@ def command_build(args):
     print(f"{strip.name_of(cell)}, {precharge.name_of(cell)}, {full_column.name_of(cell)}: layouts and schematics "
           f"(strip {strip_plan.height:.2f} um tall)")
     array_plan = array.write(loaded, chosen_kit, cell, out / "gds", out / "cells")
+    tile_x0, tile_y0, tile_x1, tile_y1 = array_plan.fill_plan.tile
     print(f"{array.name_of(cell)}: layout and schematic, {array_plan.width:.2f} x {array_plan.height:.2f} um, "
-          f"longest product line {array_plan.track_length:.2f} um")
+          f"longest product line {array_plan.track_length:.2f} um; filled tile {tile_x1 - tile_x0:.2f} x "
+          f"{tile_y1 - tile_y0:.2f} um ({array_plan.fill_plan.ring:g} um fill ring)")
     print(f"{cell}: {layout_plan.width:.3f} x {layout_plan.height:.3f} um pitch, "
           f"bounding box {layout_plan.area:.3f} um2, bus pitch {layout_plan.pitch:.3f} um, "
           f"access devices in {layout_plan.fingers} finger(s), nwell tie {layout_plan.tie}")

@@ -145,14 +145,22 @@ class Kit:
         return self
 
 
+FILLER_DATATYPE = 22
+FILLED = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
 def _sg13g2_layers():
     table = {
         "Activ": 1, "GatPoly": 5, "Cont": 6, "nSD": 7, "Metal1": 8, "pSD": 14,
         "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
         "Via4": 66, "Metal5": 67, "NWell": 31, "TopVia1": 125, "TopMetal1": 126,
+        "TopVia2": 133, "TopMetal2": 134,
     }
     layers = {name: Layer(name, number) for name, number in table.items()}
     layers["prBoundary"] = Layer("prBoundary", 189, 4)
+    # fill shapes of the layers that the density rules count, as the kit names them
+    for name in FILLED:
+        layers[f"{name}:filler"] = Layer(f"{name}:filler", table[name], FILLER_DATATYPE)
     return layers
 
 

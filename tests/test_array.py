@@ -59,7 +59,10 @@ def test_every_bitcell_position_is_filled_once_at_the_pitch(drawn):
 def test_size_of_the_array(drawn):
     _, array_plan, _, top = drawn
     plan = cim4t2t.plan(COMMITTED)
-    (x0, y0), (x1, y1) = top.bounding_box()
+    # the array's own outline, which the fill ring surrounds
+    x0, y0, x1, y1 = array_plan.fill_plan.outline
+    (tile_x0, tile_y0), (tile_x1, tile_y1) = top.bounding_box()
+    assert (tile_x0, tile_y0, tile_x1, tile_y1) == pytest.approx(array_plan.fill_plan.tile)
     assert x1 - x0 == pytest.approx(10 * plan.width, abs=0.2)
     assert array_plan.width == pytest.approx(10 * plan.width)
     assert array_plan.top == pytest.approx(10 * plan.height + array_plan.precharge_height)

@@ -1,9 +1,9 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import gdstk
 
-from . import build, precharge, strip
+from . import build, fill, precharge, strip
 from .cim4t2t import MX, TRACKS, VIA, bus_layers
 from .cim4t2t import draw as draw_cell
 
@@ -53,6 +53,9 @@ class ArrayPlan:
     strip_height: float
     precharge_height: float
     track_length: float
+    # the bitcell positions' bounding box, where no fill may go on any layer
+    block: tuple = ()
+    fill_plan: fill.FillPlan = None
 
     @property
     def width(self):
@@ -76,10 +79,15 @@ def draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, prechar
     width, height = cell_plan.width, cell_plan.height
 
     # bitcells and the dummy ring
+    bitcells = []
     for i in range(POSITIONS):
         for j in range(POSITIONS):
             origin, flip = place(i, j, cell_plan)
-            top.add(gdstk.Reference(dummy if is_dummy(i, j) else cell, origin, x_reflection=flip))
+            bitcells.append(gdstk.Reference(dummy if is_dummy(i, j) else cell, origin, x_reflection=flip))
+    top.add(*bitcells)
+    corners = [reference.bounding_box() for reference in bitcells]
+    block = (min(c[0][0] for c in corners), min(c[0][1] for c in corners),
+             max(c[1][0] for c in corners), max(c[1][1] for c in corners))
 
     # the dummy columns' bitlines to VDD where they cross the cell's VDD line
     for i in range(POSITIONS):
@@ -128,7 +136,8 @@ def draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, prechar
                                     layer=label.layer, texttype=label.texttype))
     # the longest product line runs from the top of core row 7 down to its restorer's input line in the strip
     lowest = min(row.y(strip_plan.lines(row.flip)[0]) for row in strip_plan.rows)
-    return top, ArrayPlan(width, height, strip_plan.height, precharge_plan.height, round(bus_top - lowest, 3))
+    return top, ArrayPlan(width, height, strip_plan.height, precharge_plan.height, round(bus_top - lowest, 3),
+                          tuple(round(value, 4) for value in block))
 
 
 def schematic(cell):
@@ -170,6 +179,7 @@ def write(sizes, kit, name, gds_folder, cells_folder):
     strip_cell, strip_plan = strip.draw(sizes, kit, cell_plan, strip.name_of(name))
     top, array_plan = draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, precharge_plan, kit,
                            name_of(name))
+    array_plan = replace(array_plan, fill_plan=fill.draw(top, kit))
     library = build.library()
     library.add(top, *top.dependencies(True))
     library.write_gds(gds_folder / f"{top.name}.gds")
