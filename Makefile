@@ -6,7 +6,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup build signoff sweep test clean scorer-fault-build attempt
+.PHONY: setup build signoff rules sweep test clean scorer-fault-build attempt
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -37,6 +37,10 @@ sweep-%: setup
 
 signoff: build
 	signoff run signoff/cim.toml -D variant=$(VARIANT)
+
+# the project's own measurements of LU.b and wide-metal space (elmsize/rules) on every layout of signoff/cim.toml
+rules: setup
+	$(PY) -m elmsize.rules signoff/cim.toml -D variant=$(VARIANT)
 
 test: setup
 	$(PY) -m pytest -q
