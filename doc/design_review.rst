@@ -7,7 +7,7 @@ the test or run that covers each one in this repository. T1 to T5 come from
 round 2 of the design review, on the plan's second edition, U1 to U8 from
 the review of the floor plan before it was drawn, and V1 to V13 from the
 review of the sizing plan, and P1 to P10 from the review of the restorer
-strip and the precharge row. Round 3 of the design review, on the plan's third
+strip and the precharge row, and F1 to F6 from the review of the array's fill. Round 3 of the design review, on the plan's third
 edition, has its own section (U1 to U5, and U1a and U1b after the round),
 whose ids are not those of the floor-plan review. "Open" means that a later
 part of the work covers it, and the item stands in signoff/pending.
@@ -438,6 +438,69 @@ findings and what was done:
      - low
      - The [vars] array entry exists. The dummy's word line is tied to VDD, which the 6T+2T peer must change. The tracks now end at the top of core row 7 (PL_0 100.92 um instead of 108.80 um)
      - elmsize:cim6t2t in signoff/pending; doc/layout.rst
+
+Review of the fill plan
+-----------------------
+
+Before the fill was written into the generator, one reviewer who had no part
+in it read the requirements and the plan of the fill, ran the kit's main,
+maximal and density decks on small drawn probes of the planned patterns, and
+extracted Metal5 wires beside and under filler shapes with Magic. The plan
+then put Activ and GatPoly fill in a checkerboard, lower-metal fill in a ring
+outside the array's outline, and top-metal fill in the ring and over the
+strips and the precharge rows. The figures in the Taken column are those of
+``make build`` and ``signoff run signoff/cim.toml --only drc,lvs,pex,rebuilt``
+on commit 1f85553. The findings and what was
+done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Finding
+     - Severity
+     - Taken
+     - Covered by
+   * - F1
+     - A checkerboard of Activ and GatPoly squares puts at most 36.8 % Activ in the ring, so the ring dilutes the array's 43.1 % towards the window's floor (35.05 % in the reviewer's density run at an 18 um ring)
+     - high
+     - Taken: each 5 um cell holds an Activ square with a 4.2 x 1.4 um GatPoly bar across it, 0.2 um or more past both sides (GFil.j asks 0.18 um); the generator's first build of the sweep case long_drivers had met it, refusing the case at 34.6 % Activ
+     - tests/test_fill.py (widths, spaces, one bar across each square); lvs of cim4t2t_array8x8 passes with the bars over the squares
+   * - F2
+     - Magic's extraction gives filler shapes no capacitance, so floating top-metal fill over the strips' product tracks (about 0.8 fF for 10 um of track under a plate) would couple neighbouring tracks unseen by the cell rows
+     - medium
+     - Taken: no fill of any layer inside the array's outline. The ring is then set by top metal at 26 um, and the tile is 17,554.9 um2 instead of the 11,163.1 um2 that the generator drew with top-metal fill over the strips (a generator run on the working tree before commit 94bd453). The loads written from the filled array equal those of the unfilled one
+     - doc/layout.rst (Fill); the [[rebuilt]] entry of loads/cim4t2t.toml
+   * - F3
+     - Whole squares on a grid anchored at the tile's corner lose the partial rows at the tile's edges, and the densities do not rise steadily with the ring, so the tile is larger than the plan's estimate and the search must try every step
+     - medium
+     - Taken: columns spread across the tile and packed from the ring's outer edge, every step up to 60 um tried, and each layer takes the pattern (five Activ squares, five metal gaps, three top-metal gaps) that lands nearest the middle of its window. Trimmed outer squares were not drawn
+     - tests/test_fill.py (the ring is the narrowest step that serves every layer; a densely drawn layer takes sparser fill than a thinly drawn one; the refusals name their layers)
+   * - F4
+     - A closed ring of fill on every metal layer surrounds the array's pins, which hurts a later LEF and an abutment of tiles
+     - medium
+     - Not taken here: the array is the listed finished tile, as the specification asks. The LEF's way through the ring is written into the views row
+     - elmsize:views in signoff/pending
+   * - F5
+     - The maximal deck's AFil.i (1.5 um to PWell:block) and the TRANS spacings are not in the keep-out
+     - low
+     - Not taken: neither PWell:block nor TRANS is drawn anywhere in the project
+     - drc of cim4t2t_array8x8
+   * - F6
+     - Fill at exactly 5 um and 10 um passes only if no coordinate rounds upwards; spacings from the rule table are wider than the decks ask
+     - low
+     - Taken: every fill coordinate is on the 5 nm grid and spread columns step down to the grid, so no gap falls under its rule; the rule table's wider spacings are kept
+     - tests/test_fill.py (widths and spaces of every fill shape)
+
+Checked and found sound by the reviewer: a 1.2 um ring start meets AFil.c,
+AFil.c1, AFil.d, AFil.e, GFil.d, GFil.e and MFil.c; the density deck reads
+datatype 22 on all nine layers and merges it with the drawing; with no 189/0
+boundary the deck takes the layout's extent as the chip area (the kit's
+inverter carries 189/4 only); its 800 um windows are clipped to the tile, so
+they equal the global rules; no slit rule applies to shapes of 5 or 10 um; the
+filler nodes, which Magic reads apart from drawn metal, leave ext2spice's
+netlist and netgen's match unchanged; LU.b counts drawn Activ only.
 
 Round 3 of the design review
 ----------------------------

@@ -375,8 +375,9 @@ pairing that cim4t2t_ends checks). Columns are placed by translation.
 
 The drawn bounding box is 53.60 x 114.24 um (6123.3 um2, the
 cim4t2t_array8x8.area_um2 figure of ``signoff run signoff/cim.toml --only
-drc,lvs`` on the same working tree), because the strip's PRST and VDD straps
-reach 0.39 um below its boundary. The eight tracks of each core column run
+drc,lvs`` on the same working tree, before the fill of the next section
+surrounded it), because the strip's PRST and VDD straps reach 0.39 um below
+its boundary. The eight tracks of each core column run
 straight from the strip's top over the bottom dummy row to the top of core
 row 7, and core row r is tapped onto track r at its own strap. No tap needs
 them over the top dummy row, so they end there. The dummy rows and the dummy
@@ -435,8 +436,117 @@ Metal3 line.
      - supply
      - Metal3 VDD line and Metal1 VSS rail of core cell (0, 0)
 
-The array has no fill yet, and drc runs the kit's deck without its density
-rules (signoff/pending, array_fill).
+Fill
+----
+
+The array is the finished tile, so elmsize/layout/fill.py draws fill around
+it and drc runs the kit's density rules on it (density = true in
+signoff/cim.toml). The fill is drawn flat in the array's top cell on the
+kit's filler datatype (22) of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
+TopMetal2, in a ring outside the array's outline only. No bitcell position may
+take fill, and the strips and the precharge rows carry the product tracks and
+the bitlines, over which a floating plate would couple neighbouring tracks.
+Magic's extraction with the kit's tech gives filler shapes no capacitance, so
+such coupling would not reach the loads of the cell benches. Outside the
+outline the fill faces only the dummy ring, the strips' bottom lines and the
+precharge rows' top lines, and the loads written by ``make build`` from the
+filled array equal those of the unfilled one to the file's 0.01 fF.
+
+Each layer keeps its rule's distance from the outline: 1.2 um for Activ and
+GatPoly (AFil.c, AFil.d, GFil.d and GFil.e, at most 1.1 um), 0.6 um for Metal1
+to Metal5 (MFil.c 0.42 um, and the 0.6 um that the rule table gives between
+fill shapes) and 3 um for the top metals (TM1Fil.c and TM2Fil.c). Squares are
+packed in columns spread across the tile, and in each column from the ring's
+outer edge inwards, so the outermost fill marks the tile's extent, which the
+density rules take as the chip area because no boundary layer is drawn.
+
+.. list-table:: Fill patterns
+   :header-rows: 1
+
+   * - Layers
+     - Pattern
+     - Rules it meets
+   * - Activ and GatPoly
+     - a 5 um cell: an Activ square (3.8, 3.4, 3.0, 2.6 or 2.2 um) with a 4.2 x 1.4 um GatPoly bar across it
+     - AFil.a and AFil.a1 (1 to 5 um wide), AFil.b, GFil.b, GFil.c (0.8 um between bars), GFil.j (the bar reaches at least 0.2 um past the square)
+   * - Metal1 to Metal5
+     - 5 um squares, 0.6, 1.0, 1.5, 2.2 or 3.0 um apart
+     - MFil.a2 (at most 5 um), the metal fill width and space of the extra rules
+   * - TopMetal1, TopMetal2
+     - 10 um squares, 3.0, 4.5 or 6.0 um apart
+     - TM1Fil.a and TM1Fil.a1 (5 to 10 um), TM1Fil.b, and the same for TopMetal2
+
+The ring grows in steps of 0.5 um until every layer has a pattern that puts
+its global density inside the kit's window with 2 points of margin, and each
+layer takes the pattern that lands nearest the middle of its window, so that
+the sparse arrays of the generator sweep are not pushed past a window's top.
+The kit's density windows of 800 um are clipped to a tile this small, so its
+global rules bind. Top metal sets the ring: the array draws none, and two
+rows of 10 um squares 3 um clear of the outline need 26 um. The generator
+refuses, naming each layer, a sizing for which no ring up to 60 um serves
+every layer.
+
+.. list-table:: Density of cim4t2t_array8x8 before and after fill, from the kit's density deck as signoff runs it (before: a configuration listing the unfilled array with density = true, working tree of commit d8b207c; after: ``signoff run signoff/cim.toml --only drc,lvs,pex,rebuilt`` on commit 1f85553)
+   :header-rows: 1
+
+   * - Layer
+     - Window (%)
+     - Before, 6123.26 um2 (%)
+     - After, 17554.94 um2 (%)
+     - Pattern chosen
+   * - Activ
+     - 35 to 55
+     - 43.10
+     - 44.01
+     - 3.8 um squares
+   * - GatPoly
+     - at least 15
+     - 18.08
+     - 21.04
+     - bars across the Activ squares
+   * - Metal1
+     - 35 to 60
+     - 14.35
+     - 46.02
+     - 1.5 um apart
+   * - Metal2
+     - 35 to 60
+     - 14.40
+     - 46.04
+     - 1.5 um apart
+   * - Metal3
+     - 35 to 60
+     - 6.93
+     - 46.85
+     - 1.0 um apart
+   * - Metal4
+     - 35 to 60
+     - 10.86
+     - 48.22
+     - 1.5 um apart
+   * - Metal5
+     - 35 to 60
+     - 10.63
+     - 48.14
+     - 1.5 um apart
+   * - TopMetal1
+     - 25 to 70
+     - 0
+     - 28.48
+     - 3.0 um apart
+   * - TopMetal2
+     - 25 to 70
+     - 0
+     - 28.48
+     - 3.0 um apart
+
+The filled tile is 105.60 x 166.24 um (17,554.9 um2, the
+cim4t2t_array8x8.area_um2 figure of the same run), 2.9 times the array's own
+53.60 x 114.24 um outline. The densities that the generator computes before it
+writes the layout agree with the deck's to 0.05 points in that run, and
+tests/test_fill.py holds them to a second count with KLayout on the written
+GDS. In a chip whose own fill meets the density rules the array would need no
+ring.
 
 Loads of the array on one cell
 ------------------------------
@@ -541,7 +651,7 @@ Nine cells are listed in signoff/cim.toml, each with a schematic that
    * - cim4t2t_ends
      - the strip under a mirrored row and the precharge row over an unmirrored one, the NWell edges that the array's dummy rows bring
    * - cim4t2t_array8x8
-     - the 8x8 array in its ring of dummies with the precharge rows and the strips, with the array's ports; rc parasitics, as the loads are taken from its extraction
+     - the 8x8 array in its ring of dummies with the precharge rows and the strips, with the array's ports, in its ring of fill; rc parasitics, as the loads are taken from its extraction, and the kit's density rules (density = true)
 
 In the signoff run of commit 4caba2b drc, lvs and pex passed on the first
 four, and in the CI run of commit 428a918 on all eight (the full column has
@@ -568,6 +678,32 @@ sweep-small_cell`` on the working tree that became commit dbe4c45). In the
 CI run of commit 254c68b the array passed on every case but narrow_access,
 whose array is not drawn because its strip is refused (tests/test_sweep.py
 lists it as a miss).
+
+The project also measures two of the kit's rules with KLayout Python of its
+own (elmsize/rules/), on every layout that signoff/cim.toml lists:
+``make rules`` reads the configuration's [[cell]] entries, and .ci/run fails
+when either measurement finds a violation or cannot judge a layout (a missing
+or unreadable GDS, a layer or rule missing from elmsize/kit.py, a crash).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - What is measured
+   * - LU.b
+     - the farthest distance from any point of an N+ area (drawn Activ outside pSD and outside NWell) to a substrate tie (drawn Activ under pSD, outside NWell, with at least one contact), found by growing the ties by a 256-sided disc in 1 nm steps; a violation is an N+ area not wholly within 20 um (LU.b of the kit's rule table)
+   * - wide-metal space
+     - the space beside every part of a line wider than the rule's width, over a parallel run longer than its run, on the drawing and filler shapes of a layer together: M1.e (0.22 um, 0.3 um, 1 um) on Metal1, Mn.e (0.24 um, 0.39 um, 1 um) on Metal2 to Metal5, M1.f and Mn.f (0.6 um, 10 um, 10 um) on Metal1 to Metal5, TM2.bR (5 um, 5 um, 50 um) on TopMetal2; a space exactly at the limit passes
+
+In ``make rules`` on commit 1f85553 both passed on all nine layouts. LU.b's
+farthest distance was 0.800 um in the cell, the tile and both columns,
+3.100 um in the strip, the full column, the ends tile and the array (an N+
+area of the strip's bottom restorer row), and the precharge row has no N+
+area outside its well. No wide-metal space was under its limit. The nearest
+was 0.220 um, exactly M1.e's limit, over a 1.155 um run between two Metal1
+lines of the strip's top restorer row, in the strip, the full column, the
+ends tile and the array. The two measurements took 4.0 CPU-seconds (3.80 user, 0.24 sys) for the
+nine layouts, timed with /usr/bin/time on the runner's Python.
 
 The rerun of the sizing study's attempt area_2 after commit 364a332 found the
 strip in breach of M1.b on that sizing: its keeper of 0.25 x 2 um puts the
