@@ -15,12 +15,8 @@ COMMITTED = sizes.load(ROOT / "sizes" / "cim4t2t.toml")
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("array")
-    array_plan = array.write(COMMITTED, KIT, "cim4t2t", folder / "gds", folder / "cells")
-    library = gdstk.read_gds(str(folder / "gds" / "cim4t2t_array8x8.gds"))
-    top = next(cell for cell in library.cells if cell.name == "cim4t2t_array8x8")
-    return folder, array_plan, library, top
+def drawn(committed_array):
+    return committed_array
 
 
 def layer_boxes(top, name):

@@ -1,27 +1,19 @@
 import itertools
-from pathlib import Path
 
-import gdstk
 import klayout.db as db
 import pytest
 
-from elmsize import kit, sizes
-from elmsize.layout import array, fill
+from elmsize import kit
+from elmsize.layout import fill
 from elmsize.layout.cim4t2t import LayoutError
 
-ROOT = Path(__file__).resolve().parent.parent
 KIT = kit.load("ihp-sg13g2")
-COMMITTED = sizes.load(ROOT / "sizes" / "cim4t2t.toml")
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("fill")
-    array_plan = array.write(COMMITTED, KIT, "cim4t2t", folder / "gds", folder / "cells")
-    path = folder / "gds" / "cim4t2t_array8x8.gds"
-    library = gdstk.read_gds(str(path))
-    top = next(cell for cell in library.cells if cell.name == "cim4t2t_array8x8")
-    return path, array_plan, top
+def drawn(committed_array):
+    folder, array_plan, _, top = committed_array
+    return folder / "gds" / "cim4t2t_array8x8.gds", array_plan, top
 
 
 def filler_boxes(top, name):

@@ -128,24 +128,25 @@ def _front(kit, outline, outer, side):
             "GatPoly:filler": _pack(outer, keepout, unit, gap, [(0.0, bar, POLY_WIDTH, bar + POLY_HEIGHT)])}
 
 
+def _squares(outline, outer, side, clearance, least_gap, gaps):
+    keepout = [_grown(outline, clearance)]
+    return [(f"{side:g} um squares {gap:g} um apart", _pack(outer, keepout, (side, side), (gap, gap),
+                                                           [(0.0, 0.0, side, side)]))
+            for gap in gaps if gap >= least_gap]
+
+
 def options(kit, outline, ring):
     """for each layer that chooses its own pattern, the patterns it may take: (description, boxes by filler layer)"""
     outer = _grown(outline, ring)
     result = {"Activ": [(f"{side:g} um Activ squares with a {POLY_WIDTH:g} x {POLY_HEIGHT:g} um GatPoly bar across "
                          f"each, {FRONT_PITCH:g} um apart", _front(kit, outline, outer, side))
                         for side in ACTIV_SIDES]}
-    side = kit.rule("MFil.a2")
-    keepout = [_grown(outline, kit.rule("MFil.b"))]
+    metal = _squares(outline, outer, kit.rule("MFil.a2"), kit.rule("MFil.b"), kit.rule("MFil.b"), METAL_GAPS)
     for name in LOWER_METALS:
-        result[name] = [(f"{side:g} um squares {gap:g} um apart",
-                         {f"{name}:filler": _pack(outer, keepout, (side, side), (gap, gap), [(0, 0, side, side)])})
-                        for gap in METAL_GAPS if gap >= kit.rule("MFil.b")]
-    side = kit.rule("TM1Fil.a1")
-    keepout = [_grown(outline, kit.rule("TM1Fil.c"))]
-    for name in TOP_METALS:
-        result[name] = [(f"{side:g} um squares {gap:g} um apart",
-                         {f"{name}:filler": _pack(outer, keepout, (side, side), (gap, gap), [(0, 0, side, side)])})
-                        for gap in TOP_GAPS if gap >= kit.rule("TM1Fil.b")]
+        result[name] = [(text, {f"{name}:filler": boxes}) for text, boxes in metal]
+    for name, rules in zip(TOP_METALS, ("TM1Fil", "TM2Fil")):
+        top = _squares(outline, outer, kit.rule(f"{rules}.a1"), kit.rule(f"{rules}.c"), kit.rule(f"{rules}.b"), TOP_GAPS)
+        result[name] = [(text, {f"{name}:filler": boxes}) for text, boxes in top]
     return result
 
 
