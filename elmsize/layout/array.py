@@ -53,8 +53,6 @@ class ArrayPlan:
     strip_height: float
     precharge_height: float
     track_length: float
-    # the bitcell positions' bounding box, where no fill may go on any layer
-    block: tuple = ()
     fill_plan: fill.FillPlan = None
 
     @property
@@ -79,15 +77,10 @@ def draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, prechar
     width, height = cell_plan.width, cell_plan.height
 
     # bitcells and the dummy ring
-    bitcells = []
     for i in range(POSITIONS):
         for j in range(POSITIONS):
             origin, flip = place(i, j, cell_plan)
-            bitcells.append(gdstk.Reference(dummy if is_dummy(i, j) else cell, origin, x_reflection=flip))
-    top.add(*bitcells)
-    corners = [reference.bounding_box() for reference in bitcells]
-    block = (min(c[0][0] for c in corners), min(c[0][1] for c in corners),
-             max(c[1][0] for c in corners), max(c[1][1] for c in corners))
+            top.add(gdstk.Reference(dummy if is_dummy(i, j) else cell, origin, x_reflection=flip))
 
     # the dummy columns' bitlines to VDD where they cross the cell's VDD line
     for i in range(POSITIONS):
@@ -136,8 +129,7 @@ def draw(cell, dummy, cell_plan, strip_cell, strip_plan, precharge_cell, prechar
                                     layer=label.layer, texttype=label.texttype))
     # the longest product line runs from the top of core row 7 down to its restorer's input line in the strip
     lowest = min(row.y(strip_plan.lines(row.flip)[0]) for row in strip_plan.rows)
-    return top, ArrayPlan(width, height, strip_plan.height, precharge_plan.height, round(bus_top - lowest, 3),
-                          tuple(round(value, 4) for value in block))
+    return top, ArrayPlan(width, height, strip_plan.height, precharge_plan.height, round(bus_top - lowest, 3))
 
 
 def schematic(cell):

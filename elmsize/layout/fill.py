@@ -38,8 +38,8 @@ def windows(kit):
 
 
 def clearance(kit):
-    """how far front-end and lower-metal fill keeps from the array's outline"""
-    rules = ("AFil.c", "AFil.d", "GFil.d", "GFil.e", "MFil.c")
+    """how far Activ and GatPoly fill keeps from the array's outline"""
+    rules = ("AFil.c", "AFil.d", "GFil.d", "GFil.e")
     return snap(max(kit.rule(name) for name in rules) + 0.1)
 
 
