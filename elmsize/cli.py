@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benches, kit, loads, netlist, results, sizes, spice
+from . import arraybench, benches, kit, loads, netlist, results, sizes, spice
 from .layout import build as layout_build
 from .layout import array, full_column, precharge, strip
 from .layout.cim4t2t import LayoutError
@@ -73,6 +73,8 @@ def command_build(args):
         extracted_loads(loaded, chosen_kit, cell, array_plan, out, loads_path)
     decks = benches.write_all(loaded, loads_path, chosen_kit, out, schematic)
     print(f"{cell}: {len(decks)} bench decks in {decks[0].parent}, loads of {loads_path}")
+    array_decks = arraybench.write_all(loaded, chosen_kit, out)
+    print(f"{array.name_of(cell)}: {len(array_decks)} array bench decks in {array_decks[0].parent}")
     return 0
 
 

@@ -138,13 +138,15 @@ def test_main_writes_the_table_and_reports_errors(tmp_path, capsys):
     assert "line 3" in capsys.readouterr().err
 
 
+# fixtures/results holds report.json and spec/values.csv of a whole signoff run of signoff/cim.toml, taken when the
+# array benches came in
 def test_real_run():
     rows = results.load_rows(ROOT / "signoff" / "cim.toml", root=ROOT)
     text = results.table(rows, results.read_values(FIXTURES / "values.csv"), results.read_report(FIXTURES / "report.json"))
     table = parsed(text)
 
-    assert (table["hold"]["Worst"], table["hold"]["Where"]) == ("71.629 mV", "fs_1p32_85")
-    assert (table["cim_delay"]["Worst"], table["cim_delay"]["Where"], table["cim_delay"]["Status"]) == ("392.312 ps", "ss_1p08_m40", "fail")
-    assert (table["read_split"]["Worst"], table["read_split"]["Where"]) == ("60.53 mV", "ss_1p08_m40")
+    assert (table["hold"]["Worst"], table["hold"]["Where"]) == ("17.201 mV", "fs_1p32_85")
+    assert (table["cim_delay"]["Worst"], table["cim_delay"]["Where"], table["cim_delay"]["Status"]) == ("224.5 ps", "ss_1p08_27", "pass")
+    assert (table["read_split"]["Worst"], table["read_split"]["Where"]) == ("88.0058 mV", "ss_1p08_m40")
     assert table["ugp_margin"]["Worst"] == "not measured"
     assert not any(name.startswith("array_") for name in table)

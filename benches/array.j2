@@ -1,0 +1,25 @@
+{% macro setup() -%}
+.lib {{ models }} {{ section }}
+.include {{ stdcells }}
+{% for path in includes %}.include {{ path }}
+{% endfor %}{% if temp is not none %}.temp {{ temp }}
+{% endif %}{% if seed %}.option seed={{ seed }}
+{% endif %}.param vdd={{ vdd }}
+.param vwlr={vdd-{{ read_offset }}}
+{# the rc-extracted array solves about thirty times faster with KLU than with the default solver #}
+.options klu
+{%- endmacro %}
+
+{% macro array_and_drivers() -%}
+vdd vdd 0 {vdd}
+x{{ "array" }} {{ ports }} {{ array }}
+
+{% for line in periphery %}{{ line }}
+{% endfor %}
+* written state
+{% for line in ic %}{{ line }}
+{% endfor %}
+{%- endmacro %}
+
+{# storage node of core cell (row, column) that holds the bit, and the other one #}
+{% macro node(row, column, name) %}v(xarray.x_{{ row }}_{{ column }}.{{ name }}){% endmacro %}
