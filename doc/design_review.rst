@@ -502,6 +502,96 @@ they equal the global rules; no slit rule applies to shapes of 5 or 10 um; the
 filler nodes, which Magic reads apart from drawn metal, leave ext2spice's
 netlist and netgen's match unchanged; LU.b counts drawn Activ only.
 
+Review of the array benches plan
+--------------------------------
+
+Before the array benches were run at every corner, one reviewer who had no
+part in them read the requirements and the plan of the four decks, their
+drivers, timing, patterns and post scripts, and the measured cost of one
+extracted run. No simulation was run in the review. The figures in the Taken
+column are those of ``signoff sim signoff/cim.toml array_pattern array_rw``
+and ``signoff run signoff/cim.toml`` on the working tree that became commit
+09b83d6. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Finding
+     - Severity
+     - Taken
+     - Covered by
+   * - B1
+     - array_pattern started from ``.ic`` on the 128 storage nodes, so it needed inner net names. With the Q/QB short the extraction merges the two nets of cell (3,4), ngspice stops on the ``.ic`` of the missing name, and the fault twin would be caught by a broken run
+     - high
+     - Taken: the pattern writes the checkerboard at the pins, one row after the other, and its deck names no inner net. A first form wrote the even rows together and then the odd rows, and at ss_1p08_m40 row 7 then read 49.1 mV on four columns, because four cells share the undriven bitline's charge when they are written together; with one row a write every read holds at least 87.8 mV there
+     - tests/test_arraybench.py (no ``.ic`` and no inner net in the pattern deck; rows written one after the other)
+   * - B2
+     - The restore between a write and the next read was never checked, and a residue between BL and BLB adds to the read split
+     - high
+     - Taken: each read prints residue_mv, the difference that the precharge leaves at its release. The restore after a write was lengthened from 0.8 to 1.2 ns and after a read to 1 ns, and the residue is at most 4.94 mV at ss_1p08_m40 (0.77 mV at tt_1p20_27)
+     - the pattern deck's residue_mv figures
+   * - B3
+     - The array benches take 45 to 60 CPU-minutes a variant against 22 (and 35)
+     - high
+     - Not met. Input edges of 150 ps in place of 50 ps gave the same run time for array_cim (604 against 599 s at tt_1p20_27), and the factorisation of the extracted array's matrix took 88 % of the analysis time of an array_rw run. The timed figures are in doc/array_results.rst and the row elmsize:ci_budget of signoff/pending
+     - doc/array_results.rst (CPU time)
+   * - B4
+     - No vector made the end rows 0, 1, 6 and 7 a W = 1, IN = 0 line while the tracks two rows away, which couple most, rise
+     - high
+     - Taken: the vectors 11001100 and 00110011 replace 10000001 and 11011011, so every row is low once while the rows two away rise
+     - tests/test_arraybench.py (the vector set)
+   * - B5
+     - No 5 fF load on the PN pins, which the CIM delay row asks for
+     - medium
+     - Taken: 5 fF on each of the 64 PN pins in every array deck
+     - the array decks
+   * - B6
+     - Sensing 5 ns after the WL driver's input leaves the WL pin's settling unchecked
+     - medium
+     - Kept, because sensing earlier than 5 ns after the pin settles only lowers the split. The read pull-down is 4 x 10/0.13 um, and array_rw prints wl_read_mv, the WL pin above VWLR at the sense time: within 0.6 mV at all three corners
+     - array_rw's wl_read_mv
+   * - B7
+     - The margin between WL off and the bitlines' return to VDD was not measured
+     - medium
+     - Taken: array_rw prints wl_release_mv, WL below VDD when the drivers let go and the precharge starts: 66 mV at ss_1p08_m40, 8 mV at tt_1p20_27. The pull-up and the pull-downs switch at the same instant
+     - array_rw's wl_release_mv
+   * - B8
+     - One write of the walking ones was never read
+     - low
+     - Taken: a last read takes the last write, and a test checks that every write is read before its row is written again
+     - tests/test_arraybench.py
+   * - B9
+     - The twin of the Q/QB short relies on one read of row 3
+     - medium
+     - Timed and run once with ``--release`` (doc/array_results.rst). Cell (3,4) holds 1 in cycle 4's read of row 3, and the shorted cell read -1.3 mV at ss_1p08_m40, an undecided bit, so errors = 1. A second read of row 3 in the other state was not added
+     - the fault q_qb_short_pattern
+   * - B10
+     - A write that fails had no figure in array_rw
+     - medium
+     - Taken: a cell left in its old state prints the write window's length as delay_ns, and flips compares the state after the read with the written one
+     - the array_rw deck
+   * - B11
+     - The dummies start from the symmetric operating point, both nodes near 0.14 V, not from a written state
+     - low
+     - Not taken: the dummies' storage nets carry no names in the extraction. It stays in signoff/pending (elmsize:dummy_state)
+     - signoff/pending
+   * - B12
+     - array_hold_mc_hot is expected to fail and needs a pending row
+     - low
+     - Its two samples held (91.59 mV worst), so it leaves signoff/pending with its figure; the study's 4000-sample acceptance (elmsize:hold_acceptance) still stands
+     - the row array_hold_mc_hot
+
+Checked and found sound by the reviewer: adjacent rows of the inverse
+checkerboard differ in every column; no bitline stays at 0 V for longer than
+about 1.3 ns; every write drives all eight columns; an undecided split counts
+as an error; the four probed cells of array_rw cover a corner and an inner
+cell, both states and both write directions; the stored W of array_cim holds
+both values in every row and column; starting array_hold by ``.ic`` is allowed
+and measuring from the rail makes the missing overshoot conservative; a
+200 ns step is fine for the slow leakage drift of the hold window.
+
 Round 3 of the design review
 ----------------------------
 
