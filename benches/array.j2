@@ -6,13 +6,12 @@
 {% endif %}{% if seed %}.option seed={{ seed }}
 {% endif %}.param vdd={{ vdd }}
 .param vwlr={vdd-{{ read_offset }}}
-{# the rc-extracted array solves about thirty times faster with KLU than with the default solver #}
 .options klu
 {%- endmacro %}
 
 {% macro array_and_drivers() -%}
 vdd vdd 0 {vdd}
-x{{ "array" }} {{ ports }} {{ array }}
+xarray {{ ports }} {{ array }}
 
 {% for line in periphery %}{{ line }}
 {% endfor %}
@@ -21,5 +20,5 @@ x{{ "array" }} {{ ports }} {{ array }}
 {% endfor %}
 {%- endmacro %}
 
-{# storage node of core cell (row, column) that holds the bit, and the other one #}
+{# an inner net of core cell (row, column) #}
 {% macro node(row, column, name) %}v(xarray.x_{{ row }}_{{ column }}.{{ name }}){% endmacro %}

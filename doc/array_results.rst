@@ -181,9 +181,9 @@ Solver and step
 Every array deck sets ``.options klu``. At its binding corner each of the cell
 benches read, write and cim (ss_1p08_m40) and hold (fs_1p32_85), run on the
 extracted cell with and without ``.options klu``, printed the same figures to
-all seven printed digits. With the default solver the first nanosecond of the
-extracted array took 11.7 CPU-minutes, so the array decks are not run without
-KLU. The decks give ngspice a largest step of 0.5 ns (1 ns for array_pattern
+all seven printed digits. The array decks were run with KLU only. The
+machine's notes give 11.7 CPU-minutes for the first nanosecond of the extracted
+array with the default solver, which was not rerun here. The decks give ngspice a largest step of 0.5 ns (1 ns for array_pattern
 and 200 ns for array_hold), and the step is set by ngspice's error control
 elsewhere. Each kind of figure was compared once with a run capped at 20 ps,
 with ``ngspice -b`` on signoff's run folder:

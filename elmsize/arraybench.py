@@ -176,17 +176,15 @@ class Periphery:
             out.append(f"vwd_{name} wd_{name} 0 {_levels(wave)}")
         return out
 
-    def write(self, start, rows, bits):
-        """precharge off and the drivers on, WL of each row on to 0 V, WL off, drivers off and precharge on"""
-        rows = (rows,) if isinstance(rows, int) else tuple(rows)
+    def write(self, start, row, bits):
+        """precharge off and the drivers on, WL on to 0 V, WL off, drivers off and precharge on"""
         self.precharge.at(start, "0")
         for column, bit in enumerate(bits):
             # a 1 is written by pulling BLB low, a 0 by pulling BL low
             self.bitlines[f"{'blb' if bit else 'bl'}_{column}"].at(start, "1")
-        for row in rows:
-            for function in ("up", "write"):
-                self.wl[function][row].at(start + WRITE_WL_ON, "1")
-                self.wl[function][row].at(start + WRITE_WL_OFF, "0")
+        for function in ("up", "write"):
+            self.wl[function][row].at(start + WRITE_WL_ON, "1")
+            self.wl[function][row].at(start + WRITE_WL_OFF, "0")
         for column in range(COLUMNS):
             for name in ("bl", "blb"):
                 wave = self.bitlines[f"{name}_{column}"]
@@ -348,8 +346,6 @@ def render(bench, sizes, kit, includes, corner=None, seed=None, plan=None):
         "plan": plan,
         "rows": ROWS,
         "columns": COLUMNS,
-        "drivers": DRIVERS,
-        "bitline_driver": BITLINE_DRIVER,
         "hold_us": HOLD_US,
         "drift_pulses": DRIFT_PULSES,
         # the run goes on past the last measure, which ngspice cannot find at the run's very end
