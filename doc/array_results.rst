@@ -244,7 +244,8 @@ array. Its runs are made one corner after the other. In a run of ``signoff run
 signoff/cim.toml --release -j 8`` on the same tree, the shorted cell read
 -1.3 mV in cycle 4 at ss_1p08_m40, so errors = 1 and the row fails there. That
 corner took 13 minutes of one core while the machine was loaded with other
-runs, so the three corners take about 35 to 40 CPU-minutes, more than the
+runs, and the faults check of that run passed 5 of 5 faults in 2,213 s, of which
+the other four take about 70 s. The three corners thus take about 35 CPU-minutes, more than the
 planted-fault budget of 10 CPU-minutes for every fault together. The entry
 therefore has release = true, and its lvs form, q_qb_short, runs on every
 landing.
