@@ -22,7 +22,7 @@ wrdata cim_waves.txt{% for row in range(rows) %} vin_{{ row }}{% endfor %}{% for
 * the stored W, each evaluation's IN bits, IN start and sample time, and the drift window, in seconds
 echo rail $&rail > cim.txt
 {% for row in range(rows) %}echo stored {{ row }} {{ plan.stored[row] }} >> cim.txt
-{% endfor %}{% for number, bits, rise, sample in plan.evaluations %}echo evaluation {{ number }} {{ bits }} {{ "%.4ge-9" | format(rise) }} {{ "%.4ge-9" | format(sample) }} >> cim.txt
-{% endfor %}echo drift {{ "%.4ge-9" | format(plan.drift[0]) }} {{ "%.4ge-9" | format(plan.drift[1]) }} >> cim.txt
+{% endfor %}{% for number, bits, rise, sample in plan.evaluations %}echo evaluation {{ number }} {{ bits }} {{ "%.6ge-9" | format(rise) }} {{ "%.6ge-9" | format(sample) }} >> cim.txt
+{% endfor %}echo drift {{ "%.6ge-9" | format(plan.drift[0]) }} {{ "%.6ge-9" | format(plan.drift[1]) }} >> cim.txt
 .endc
 .end

@@ -325,7 +325,6 @@ def render(bench, sizes, kit, includes, corner=None, seed=None, plan=None):
     """One array bench deck. Without a corner it is the sign-off deck: typical models, no temperature, no seed."""
     if bench not in ARRAY_BENCHES:
         raise BenchError(f"unknown array bench {bench!r}; array benches: {', '.join(ARRAY_BENCHES)}")
-    chosen = corner or benches.DEFAULT_CORNER
     plan = plan or PLANS[bench]()
     cell = f"cim{sizes.variant}"
     ports = [port.lower() if port != "VSS" else "0" for port in array.ports()]
@@ -333,13 +332,8 @@ def render(bench, sizes, kit, includes, corner=None, seed=None, plan=None):
         "cell": cell,
         "array": array.name_of(cell),
         "ports": " ".join(ports),
-        "models": kit.model_dir / kit.corner_library,
-        "section": f"mos_{chosen.process}" + ("_mismatch" if seed else ""),
-        "stdcells": kit.stdcell_spice,
+        **benches.corner_values(kit, corner, seed),
         "includes": includes,
-        "vdd": chosen.vdd,
-        "temp": chosen.temp if corner else None,
-        "seed": seed,
         "read_offset": sizes.read_offset_v,
         "periphery": plan["periphery"].lines(),
         "ic": initial_state(plan["state"]),

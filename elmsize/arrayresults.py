@@ -132,11 +132,7 @@ def main(argv=None):
 
     try:
         runs = None if args.runs == "none" else args.runs
-        text = document(tables(args.config, args.values, args.report, runs), args.label)
-        if args.out:
-            Path(args.out).write_text(text)
-        else:
-            sys.stdout.write(text)
+        results.emit(document(tables(args.config, args.values, args.report, runs), args.label), args.out)
     except ResultsError as error:
         print(f"elmsize: {error}", file=sys.stderr)
         return 2

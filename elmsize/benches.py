@@ -56,6 +56,19 @@ def environment():
     )
 
 
+def corner_values(kit, corner=None, seed=None):
+    """the models, supply, temperature and seed of a deck; without a corner, typical models and no temperature"""
+    chosen = corner or DEFAULT_CORNER
+    return {
+        "models": kit.model_dir / kit.corner_library,
+        "section": f"mos_{chosen.process}" + ("_mismatch" if seed else ""),
+        "stdcells": kit.stdcell_spice,
+        "vdd": chosen.vdd,
+        "temp": chosen.temp if corner else None,
+        "seed": seed,
+    }
+
+
 def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start="write", hold_window=HOLD_WINDOW,
            retention=False, standby_offset=0.0):
     """One bench deck. Without a corner it is the sign-off deck: typical models, no temperature, no seed.
@@ -69,18 +82,11 @@ def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start
         raise BenchError(f"start = {start!r} is not 'write' or 'ic'")
     if loads.variant != sizes.variant:
         raise BenchError(f"{loads.path}: variant = {loads.variant!r}, but the sizes are for {sizes.variant!r}")
-    chosen = corner or DEFAULT_CORNER
-    section = f"mos_{chosen.process}" + ("_mismatch" if seed else "")
     values = {
         "cell": f"cim{sizes.variant}",
-        "models": kit.model_dir / kit.corner_library,
-        "section": section,
-        "stdcells": kit.stdcell_spice,
+        **corner_values(kit, corner, seed),
         "cell_netlist": cell_netlist,
         "restorer": kit.restorer_cell,
-        "vdd": chosen.vdd,
-        "temp": chosen.temp if corner else None,
-        "seed": seed,
         "loads": loads,
         "driver_w": DRIVER_W,
         "read_offset": sizes.read_offset_v,

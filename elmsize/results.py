@@ -254,6 +254,14 @@ def write(out, table_text, label):
     Path(out).write_text(document(table_text, label))
 
 
+def emit(text, out=None):
+    """write text to out, or to standard output without one"""
+    if out:
+        Path(out).write_text(text)
+    else:
+        sys.stdout.write(text)
+
+
 def document(table_text, label, generator="elmsize results"):
     label = " ".join(str(label).split())
     if not label:
@@ -278,10 +286,7 @@ def main(argv=None):
     try:
         rows = load_rows(args.config)
         text = table(rows, read_values(args.values), read_report(args.report), args.values, args.report)
-        if args.out:
-            write(args.out, text, args.label)
-        else:
-            sys.stdout.write(document(text, args.label))
+        emit(document(text, args.label), args.out)
     except ResultsError as error:
         print(f"elmsize: {error}", file=sys.stderr)
         return 2
