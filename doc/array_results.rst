@@ -10,7 +10,11 @@ each instantiates the array by name, so that signoff simulates its extracted
 netlist. The post scripts of array_pattern and array_cim are those of
 elmsize/arraypost.py. The figures below come from ``signoff run signoff/cim.toml -j 7`` on 8
 cores of the working tree that became commit 09b83d6, 2026-12-24 (SIGNOFF
-OPEN), and the tables are generated from that run by ``elmsize.arrayresults``.
+OPEN), and the tables are generated from that run by ``elmsize.arrayresults``. The other figures come from runs on the
+working tree between commits 6bf32b0 and 09b83d6, each named where it is
+quoted: ``signoff sim signoff/cim.toml BENCH`` with ``--corner`` and ``-j``,
+``ngspice -b`` on a copy of signoff's run folder, and the cell decks of
+``elmsize.benches`` run through ``elmsize.spice``.
 
 Periphery
 ---------
@@ -45,7 +49,7 @@ load of the CIM delay row.
      - BL_c, BLB_c
 
 A first form with IN inverters of 4/0.13 and 2/0.13 um gave IN edges of 450
-to 520 ps (10 to 90 %) at ss_1p08_m40 and CIM delays of up to 512 ps measured
+to 520 ps (10 to 90 %) at ss_1p08_m40 (``signoff sim signoff/cim.toml array_cim``) and CIM delays of up to 512 ps measured
 from IN at 50 %. The IN driver was widened to the sizes above, whose edge is
 38 ps at ss_1p08_m40, faster than the cell bench's 100 ps ramp.
 
@@ -218,9 +222,10 @@ Run time
 The table Run times, the last of the results above, gives the wall-clock time
 of each single-threaded ngspice run in that run, taken from the run folders
 (the time from a run's deck to its log). Seven runs shared the eight cores with the cell benches, so they include
-some slowing. Run on their own, six at a time, array_pattern took 659 to 663 s
-a corner, array_rw 75 to 81 s before its forced time points, and array_cim 599
-s at tt_1p20_27.
+some slowing. In ``signoff sim signoff/cim.toml array_pattern array_rw -j 6``,
+six runs at a time, array_pattern took 659 to 663 s a corner and array_rw 75 to
+81 s before its forced time points, and in ``signoff sim signoff/cim.toml
+array_cim --corner tt_1p20_27`` array_cim took 599 s.
 
 The array benches of one variant took 5,275 s in that run, about 88 CPU-minutes,
 against the 22 CPU-minutes of the budget and the 35 that it allows at most.
