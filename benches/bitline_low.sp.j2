@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vwl wl 0 {{ "{vwl_standby}" if standby_offset else "{vdd}" }}
 vin in 0 0
 vprst prst 0 {vdd}
-* precharge off and driver on from 10 ns to 1.01 us; the bitline is back at VDD at 1.02 us
+* driver on from 10 ns to 1.01 us and precharge off until 1.015 us; the bitline is back at VDD at 1.02 us
 vpch pch 0 pwl(0 0 10n 0 10.05n {vdd} 1.015u {vdd} 1.01505u 0)
 vdrive drive 0 pwl(0 0 10n 0 10.05n {vdd} 1.01u {vdd} 1.01005u 0)
 vpch_hold pch_hold 0 0

@@ -42,6 +42,7 @@ vdd vdd 0 {vdd}
 .ic v(x{{ cell }}_a.q)={vdd} v(x{{ cell }}_a.qb)=0 v(x{{ cell }}_b.q)=0 v(x{{ cell }}_b.qb)={vdd}
 .ic v(x{{ cell }}_c.q)={vdd} v(x{{ cell }}_c.qb)=0 v(x{{ cell }}_d.q)=0 v(x{{ cell }}_d.qb)={vdd}
 
+{% set sample_ns = 2.9 -%}
 .control
 save v(vdd) v(in_a) v(in_b) i(vsup_a) i(vsup_b) v(out_a) v(out_b) v(out_c) v(out_d) v(pl_c) i(vpin_a) i(vpin_b)
 tran 5p 6n 0 10p
@@ -52,11 +53,11 @@ meas tran t_in when in_level=0.5 rise=1
 * output high when IN starts to rise, and its first fall after that; otherwise the measure fails
 meas tran out_start find out_level at=1.5n
 let out_checked = out_level - 10 * (out_start lt 0.9)
-meas tran out_least min out_checked from=1.5n to=2.9n
-meas tran out_a_eval find v(out_a) at=2.9n
-meas tran out_b_eval find v(out_b) at=2.9n
-meas tran out_c_eval find v(out_c) at=2.9n
-meas tran out_d_eval find v(out_d) at=2.9n
+meas tran out_least min out_checked from=1.5n to={{ sample_ns }}n
+meas tran out_a_eval find v(out_a) at={{ sample_ns }}n
+meas tran out_b_eval find v(out_b) at={{ sample_ns }}n
+meas tran out_c_eval find v(out_c) at={{ sample_ns }}n
+meas tran out_d_eval find v(out_d) at={{ sample_ns }}n
 meas tran victim_v max v(pl_c) from=1.0n to=3.0n
 * charge into the cell's IN pin is drawn at VDD, as from a CMOS driver; the rest of the row's line is not counted
 let a_in_current = i(vpin_a) * (i(vpin_a) gt 0)
@@ -71,7 +72,7 @@ if out_least lt 0.5
   meas tran t_out when out_checked=0.5 fall=1 td=1.5n
   let delay_ps = (t_out - t_in) * 1e12
 else
-  let delay_ps = (2.9e-9 - t_in) * 1e12
+  let delay_ps = ({{ sample_ns }}e-9 - t_in) * 1e12
 end
 print delay_ps
 * restored output of each case against its rail at the end of the evaluation

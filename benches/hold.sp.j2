@@ -1,5 +1,5 @@
 {% import "common.j2" as common with context -%}
-hold: {{ cell }} holds both states for 10 us with {{ "WL at VDD - %g V and both bitlines at VDD" % standby_offset if standby_offset else "WL and both bitlines at VDD" }}, started by {{ "a write" if start == "write" else ".ic" }}
+hold: {{ cell }} holds both states for {{ '%g' % (hold_window * 1e6) }} us with {{ "WL at VDD - %g V and both bitlines at VDD" % standby_offset if standby_offset else "WL and both bitlines at VDD" }}, started by {{ "a write" if start == "write" else ".ic" }}
 {{ common.setup() }}
 {% if standby_offset %}.param vwl_standby={vdd-{{ standby_offset }}}
 {% endif %}
@@ -72,8 +72,8 @@ if {{ state }}_high_min lt rail - 0.12
   let retention_us = ({{ state }}_fall - {{ window_start }}) * 1e6
   print retention_us
 else
-  meas tran {{ state }}_end find v(x{{ cell }}_{{ "one.q" if state == "one" else "zero.qb" }}) at={{ window_start + hold_window }}
-  let settled_mv = 1000 * (rail - {{ state }}_end)
+  let {{ state }}_high = v(x{{ cell }}_{{ "one.q" if state == "one" else "zero.qb" }})
+  let settled_mv = 1000 * (rail - {{ state }}_high[length({{ state }}_high) - 1])
   print settled_mv
 end
 {% endfor %}

@@ -156,6 +156,98 @@ the product line rises more slowly than the table's fast points, where the
 table interpolates linearly between 1 fF and 23.4 fF and reads 15 to 20 %
 below ngspice at 5 fF.
 
+The energies are also compared with a second run of the same deck whose time
+step is capped at 1 ps, because a current spike shorter than the step loses
+charge in the integral (a 4 ps spike of a test fake lost 24 % at the cim
+bench's 10 ps cap). On the sizes and loads of commit c8f39ec at tt_1p20_27 the
+deck and the 1 ps run gave 30.17 and 30.20 fJ (cim, W = 1), 0.988 and 0.977 fJ
+(cim, W = 0), 21.65 and 21.63 fJ and 22.09 and 22.06 fJ (read), and 133.9 and
+133.6 fJ and 137.3 and 137.0 fJ (write). The test allows 2 % or 0.05 fJ.
+
+Checks of the measures
+----------------------
+
+Every cell deck is checked as it is rendered (elmsize/benchtimes.py). Each
+measure of a bench is listed with the part of the run that its times must lie
+in, and a deck that breaks a rule, or that holds a measure the list lacks,
+fails with the bench and the measure named. A part of the run is taken from
+the deck's own pwl sources, so the rules follow a change of the stimulus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Times must lie
+     - Measures
+   * - run
+     - within the run
+     - every measure, and drift's two alone
+   * - evaluation
+     - from the start of a source's edge into a level to the start of its edge out of it
+     - cim outputs and delay (IN high, 1.5 to 3.0 ns), cim victim_v (reset released, 1.0 to 4.0 ns), read bitline samples (WL at VWLR, 1.1 to 6.2 ns), bitline_low recovery (precharge back, from 1.015 us)
+   * - quiet end
+     - after the last edge of every pwl source
+     - read and write end states, every hold measure
+   * - energy window
+     - from the first edge's start or earlier to the last edge's end or later, within the run
+     - every energy
+
+ngspice ends an integral or an extremum window at the run's end without a
+word, so an energy window that ends after the run gives the same figure and
+only this check finds it.
+
+The measures themselves are run on fake cells in tests/cases/benches, whose
+figures follow from their parts. The measured values below are those of
+``pytest tests/test_bench_measures.py`` on the working tree that became the
+commit of this section (tt_1p20_27 models, VDD 1.20 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fake
+     - Hand value
+     - Measured
+   * - cim.energy_fj
+     - capacitors switched to VDD as IN rises and as it falls, and a capacitor at the IN pin, 15 fF (W = 1) and 13 fF (W = 0)
+     - 10.80 and 9.36 fJ per toggle
+     - 10.79 and 9.35 fJ
+   * - read.energy_fj
+     - capacitors switched as WL falls and as it returns, 23 fF (stored 1) and 13 fF (stored 0)
+     - 33.12 and 18.72 fJ
+     - 33.13 and 18.72 fJ
+   * - write.energy_fj
+     - the same as read, over the energy of the driven bitline from the same fakes without capacitors
+     - 33.12 and 18.72 fJ
+     - 33.08 and 18.65 fJ
+   * - hold retention_us
+     - a high node written through a switch that decays through 949 Mohm into 100 fF, and one of 474.5 Mohm
+     - 9.998 and 4.998 us
+     - 9.998 and 4.999 us
+   * - hold settled_mv
+     - a high node between 1 Mohm to VDD and 23 or 39 Mohm to ground
+     - 50.0 and 30.0 mV
+     - 50.0 and 30.0 mV
+   * - bitline_low recovery_us
+     - a high node between 1 Mohm to VDD and 11 or 79 Mohm to its bitline, with 100 fF
+     - 0.2061 and 0.0350 us
+     - 0.2058 and 0.0356 us
+   * - cim victim_v
+     - a product line driven to 0.3 V while IN is high and to 0.6 V after IN has fallen
+     - 0.300 V
+     - 0.300 V
+   * - cim delay_ps and level_errors
+     - an output that falls at 3.5 ns, after IN has fallen
+     - 1348 ps (the evaluation's length) and one error
+     - 1348.6 ps and one error
+
+tests/faults/measures holds one-line test bugs of the templates: windows and
+sample times moved past the evaluation or the run, and thresholds and unit
+factors doubled. tests/test_bench_mutants.py applies each to a copy of the
+templates, and each is refused at render time, moves a known answer, or both.
+The two that end an energy window after the run move no figure and are refused
+at render time only.
+
 Cost
 ----
 

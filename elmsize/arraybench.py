@@ -1,9 +1,8 @@
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches
+from . import benches, benchtimes
 from .benches import BenchError
 from .layout import array, precharge, strip
 
@@ -346,20 +345,8 @@ def render(bench, sizes, kit, includes, corner=None, seed=None, plan=None):
         "run_ns": plan["stop"] + RUN_MARGIN_NS,
     }
     deck = benches.environment().get_template(f"{bench}.sp.j2").render(**values)
-    _check_times(bench, deck, plan["stop"])
+    benchtimes.check_run(bench, deck, plan["stop"] * 1e-9)
     return deck
-
-
-def _check_times(bench, deck, stop_ns):
-    """every measure's time and window lies inside the run"""
-    for line in deck.splitlines():
-        if not line.startswith("meas "):
-            continue
-        for key, number, unit in re.findall(r"\b(at|from|to)=([0-9.]+(?:e[+-]?\d+)?)([nu]?)\b", line):
-            scale = {"n": 1.0, "u": 1000.0, "": 1e9}[unit]
-            if float(number) * scale > stop_ns + 1e-9:
-                raise BenchError(f"{bench}: measure {line.split()[2]} has {key}={number}{unit}, after the run's end "
-                                 f"at {stop_ns:g} ns")
 
 
 def write_all(sizes, kit, out):

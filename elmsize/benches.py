@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import benchtimes
 from . import loads as loads_module
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,7 +100,9 @@ def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start
         "start": start,
         **sizes.devices,
     }
-    return environment().get_template(f"{bench}.sp.j2").render(**values)
+    deck = environment().get_template(f"{bench}.sp.j2").render(**values)
+    benchtimes.check(bench, deck)
+    return deck
 
 
 def write_all(sizes, loads_path, kit, out, cell_netlist):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from elmsize import arraybench, benches, kit, sizes
+from elmsize import arraybench, benches, benchtimes, kit, sizes
 from elmsize.benches import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -152,12 +152,16 @@ def test_driver_steps_closer_than_an_edge_fail():
 
 
 def test_measure_after_the_run_fails_naming_bench_and_measure():
-    deck = "meas tran split_3_4 find split_4 at=131.5n\n"
-    arraybench._check_times("array_pattern", deck, 131.5)
-    with pytest.raises(BenchError, match="array_pattern: measure split_3_4 has at=131.6n"):
-        arraybench._check_times("array_pattern", deck.replace("131.5n", "131.6n"), 131.5)
-    with pytest.raises(BenchError, match="array_hold: measure low_0_0 has to=10.1u"):
-        arraybench._check_times("array_hold", "meas tran low_0_0 max v(a) from=0 to=10.1u\n", 10000.0)
+    deck = "array_pattern\n.control\ntran 0.1n 131.7n 0 1n\nmeas tran split_3_4 find split_4 at=131.5n\n.endc\n"
+    benchtimes.check_run("array_pattern", deck, 131.5e-9)
+    with pytest.raises(BenchError, match=r"array_pattern: measure split_3_4 at=131.6n lies outside the planned run "
+                                         r"\(0 to 131.5 ns\)"):
+        benchtimes.check_run("array_pattern", deck.replace("131.5n", "131.6n"), 131.5e-9)
+    with pytest.raises(BenchError, match="array_pattern: the run stops at 131.7 ns, before the planned 131.8 ns"):
+        benchtimes.check_run("array_pattern", deck, 131.8e-9)
+    deck = "array_hold\n.control\ntran 10n 10000.2n 0 200n\nmeas tran low_0_0 max v(a) from=0 to=10.1u\n.endc\n"
+    with pytest.raises(BenchError, match="array_hold: measure low_0_0 to=10.1u lies outside"):
+        benchtimes.check_run("array_hold", deck, 10e-6)
 
 
 def test_unknown_array_bench_fails(sized):

@@ -1,65 +1,19 @@
 import math
-import re
-from pathlib import Path
 
 import pytest
 
-from elmsize import benches, kit, loads, netlist, sizes, spice
-
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases" / "benches"
-# the measures are checked on fixed inputs, so that a new sizing or new loads leave these cases as they are
-SIZES = ROOT / "tests" / "cases" / "sizes" / "good.toml"
-LOADS = ROOT / "tests" / "cases" / "loads" / "first_floor_plan.toml"
-SG13G2 = kit.load("ihp-sg13g2")
-CORNER = benches.Corner.parse("tt_1p20_27")
-
-# figures each bench must print
-FIGURES = {
-    "hold": ("move_mv", "overshoot_mv"),
-    "read": ("disturb_v", "flips", "split_mv"),
-    "write": ("delay_ns",),
-    "cim": ("delay_ps", "level_errors"),
-    "drift": ("qb_mv",),
-    "bitline_low": ("move_mv", "recovered"),
-}
-
-# sign-off limits, for the cases that must not pass
-
-
-def with_fakes(deck, fakes, cell):
-    """The deck with fake_CASE in place of x<cell>_CASE and fake_inv_CASE in place of xinv_CASE."""
-    for name in re.findall(r"^\.subckt\s+(\S+)", fakes, re.M):
-        case = name.removeprefix("fake_")
-        if case.startswith("inv_"):
-            instance, model = f"x{case}", SG13G2.restorer_cell
-        else:
-            instance, model = f"x{cell}_{case}", cell
-        deck, count = re.subn(rf"^({instance}\s.*\s){model}$", rf"\g<1>{name}", deck, flags=re.M)
-        assert count == 1, f"{name}: the deck has no instance {instance} of {model}"
-
-    head, control, tail = deck.partition("\n.control\n")
-    assert control, "the deck has no .control block"
-    return f"{head}\n{fakes}{control}{tail}"
+from benchfakes import KNOWN_ANSWERS, LOADS, simulator
+from elmsize import loads, spice
 
 
 @pytest.fixture(scope="module")
 def simulate(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bench_measures")
-    loaded = sizes.load(SIZES)
-    array = loads.load(LOADS)
-    cell_netlist = folder / "cim4t2t.spice"
-    cell_netlist.write_text(netlist.render_cell(loaded, "cim4t2t.spice.j2"))
-    done = {}
+    return simulator(tmp_path_factory.mktemp("bench_measures"))
 
-    def run(bench, case):
-        if case not in done:
-            deck = benches.render(bench, loaded, array, SG13G2, cell_netlist, corner=CORNER)
-            deck = with_fakes(deck, (CASES / f"{case}.sp").read_text(), f"cim{loaded.variant}")
-            done[case] = spice.run(deck, folder / case, SG13G2, expect=FIGURES[bench])
-        return done[case]
 
-    return run
+@pytest.mark.parametrize("check", KNOWN_ANSWERS)
+def test_known_answer(simulate, check):
+    KNOWN_ANSWERS[check](simulate)
 
 
 # hold

@@ -96,3 +96,17 @@ def test_write_energy_against_the_switched_bitline(setup, tmp_path):
     assert len(energies) == 2
     for energy in energies:
         assert 0.85 <= energy / hand_fj <= 1.3, (energy, hand_fj)
+
+
+@pytest.mark.parametrize("bench", ["cim", "read", "write"])
+def test_energy_does_not_follow_the_time_step(setup, tmp_path, bench):
+    # a current spike shorter than the step loses charge in the integral, so a second run at a 1 ps step
+    # must give the same energies
+    loaded, array_loads, chosen_kit, schematic = setup
+    deck = benches.render(bench, loaded, array_loads, chosen_kit, schematic, benches.Corner.parse("tt_1p20_27"))
+    fine = re.sub(r"(?m)^tran (\S+) (\S+) 0 \S+$", r"tran \1 \2 0 1p", deck)
+    assert fine != deck
+    energies = [spice.run(text, tmp_path / name, chosen_kit, expect=("energy_fj",))["energy_fj"]
+                for name, text in (("deck", deck), ("fine", fine))]
+    assert len(energies[0]) == 2
+    assert energies[0] == pytest.approx(energies[1], rel=0.02, abs=0.05)
