@@ -248,6 +248,19 @@ templates, and each is refused at render time, moves a known answer, or both.
 The two that end an energy window after the run move no figure and are refused
 at render time only.
 
+The initial state of a deck is checked at render time as well
+(elmsize/benchstart.py). Every instance of the cell must have its Q and QB
+named exactly once in the ``.ic`` lines, one at 0 and the other at the rail, and
+no other node may be set. ngspice takes the last value of a node named twice
+and lets the other node float, which the storage node's leakage then settles
+near its stored level. Such a change to the drift bench (Q of the zero cell
+named twice, Q of the one cell free) moved drift.qb_mv on the schematic cell
+from 78.66 to 79.37 mV at fs_1p32_85 and from 72.69 to 74.02 mV at
+sf_1p08_m40, too little for a known answer to catch. The same change to the
+hold bench started by a write moved move_mv by less than 0.01 mV, because the
+write sets both nodes. tests/faults/start holds both changes, and
+tests/test_benchstart.py shows each refused at render time.
+
 Cost
 ----
 

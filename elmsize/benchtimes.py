@@ -79,7 +79,7 @@ class Deck:
 
 # parsing
 
-def _lines(text):
+def deck_lines(text):
     lines = []
     for line in text.splitlines()[1:]:
         if line.startswith("+") and lines:
@@ -120,7 +120,7 @@ def _pwl(bench, name, line):
 def parse(bench, text):
     stops, sources, pwl, measures = [], set(), {}, []
     control = False
-    for line in _lines(text):
+    for line in deck_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
