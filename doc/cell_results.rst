@@ -188,13 +188,22 @@ the deck's own pwl sources, so the rules follow a change of the stimulus.
    * - quiet end
      - after the last edge of every pwl source
      - read and write end states, every hold measure
+   * - spans
+     - from the start of a source's first edge or earlier to the end of its last edge or later
+     - read disturb maxima (WL, 1.1 to 6.3 ns), bitline_low high-node minima (bitline driver, 10 ns to 1.01005 us)
    * - energy window
      - from the first edge's start or earlier to the last edge's end or later, within the run
      - every energy
 
 ngspice ends an integral or an extremum window at the run's end without a
 word, so an energy window that ends after the run gives the same figure and
-only this check finds it.
+only this check finds it. The spans rule keeps a disturb window from opening
+late. A read disturb window opened at 2.2 ns in place of 1.1 ns lowered
+read.disturb_v of the stored 0 on the schematic cell from 0.186 to 0.089 V at
+ff_1p08_85 and from 0.087 to 0.068 V at fs_1p32_85 (runs of the edited deck
+against the committed one). A measure that names one of at=, from=, to= or td=
+twice fails as well, in the cell and the array decks, because ngspice keeps
+only one of them.
 
 The measures themselves are run on fake cells in tests/cases/benches, whose
 figures follow from their parts. The measured values below are those of
@@ -248,18 +257,37 @@ templates, and each is refused at render time, moves a known answer, or both.
 The two that end an energy window after the run move no figure and are refused
 at render time only.
 
-The initial state of a deck is checked at render time as well
-(elmsize/benchstart.py). Every instance of the cell must have its Q and QB
+The cells of a deck are checked at render time as well
+(elmsize/benchcells.py). Every instance of the cell must have its Q and QB
 named exactly once in the ``.ic`` lines, one at 0 and the other at the rail, and
 no other node may be set. ngspice takes the last value of a node named twice
 and lets the other node float, which the storage node's leakage then settles
-near its stored level. Such a change to the drift bench (Q of the zero cell
-named twice, Q of the one cell free) moved drift.qb_mv on the schematic cell
-from 78.66 to 79.37 mV at fs_1p32_85 and from 72.69 to 74.02 mV at
-sf_1p08_m40, too little for a known answer to catch. The same change to the
-hold bench started by a write moved move_mv by less than 0.01 mV, because the
-write sets both nodes. tests/faults/start holds both changes, and
-tests/test_benchstart.py shows each refused at render time.
+near its stored level. Each cell must also have a PL net of its own with
+exactly one product line track on it. tests/faults/cells holds three one-line
+changes that break these rules, and tests/test_benchcells.py shows each refused
+at render time. On the schematic cell they moved the figures by these amounts
+(runs of the edited decks against the committed ones at fs_1p32_85, ff_1p08_85
+and sf_1p08_m40):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figure
+     - Committed deck
+     - Changed deck
+   * - drift, Q of the zero cell named twice and Q of the one cell free
+     - drift.qb_mv, stored 1
+     - 78.66 mV (fs_1p32_85), 72.69 mV (sf_1p08_m40)
+     - 79.37 mV, 74.02 mV
+   * - hold started by a write, QB of the zero cell named twice
+     - hold.move_mv, high and low node of each cell
+     - 16.678, 0.011259, 18.193, 0.014825 mV (fs_1p32_85)
+     - 16.678, 0.011259, 18.193, 0.014824 mV, because the write sets both nodes
+   * - drift, the zero cell's track hung on the one cell's PL
+     - drift.qb_mv, stored 1
+     - 76.24 mV (ff_1p08_85), 78.66 mV (fs_1p32_85), 72.69 mV (sf_1p08_m40)
+     - 70.29 mV, 72.50 mV, 67.40 mV
 
 Cost
 ----

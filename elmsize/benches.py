@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import benchstart, benchtimes
+from . import benchcells, benchtimes
 from . import loads as loads_module
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,7 +102,7 @@ def render(bench, sizes, loads, kit, cell_netlist, corner=None, seed=None, start
     }
     deck = environment().get_template(f"{bench}.sp.j2").render(**values)
     benchtimes.check(bench, deck)
-    benchstart.check(bench, deck, values["cell"])
+    benchcells.check(bench, deck, values["cell"])
     return deck
 
 

@@ -95,9 +95,16 @@ def _measure(bench, line):
         fail(bench, f"cannot read the measure's name in {line.strip()!r}")
     name = words[2]
     times = []
+    seen = set()
     for word in words[3:]:
+        # a trig/targ measure may give td= once for each of its two parts
+        if word.lower() == "targ":
+            seen = set()
         key, equals, text = word.partition("=")
         if equals and key.lower() in TIME_KEYS:
+            if key.lower() in seen:
+                fail(bench, f"measure {name} names {key.lower()}= twice")
+            seen.add(key.lower())
             times.append((key.lower(), text, seconds(bench, text, f"measure {name} {key}={text} is not a time")))
     return Measure(name, times)
 
@@ -209,6 +216,28 @@ class Covers:
                                  f"{ns(end)} ns")
 
 
+
+@dataclass(frozen=True)
+class Spans:
+    """a window that opens by the start of the source's first edge and closes after the end of its last"""
+    source: str
+
+    def check(self, deck, measure):
+        if sorted(key for key, _, _ in measure.times) != ["from", "to"]:
+            fail(deck.bench, f"measure {measure.name} needs exactly one from= and one to=")
+        segments = deck.segments(self.source, measure)
+        if len(segments) < 2:
+            fail(deck.bench, f"measure {measure.name} is timed by {self.source}, which does not switch")
+        window = {key: (text, time) for key, text, time in measure.times}
+        text, time = window["from"]
+        if time > segments[0][1] + TOLERANCE:
+            fail(deck.bench, f"measure {measure.name} from={text} starts after {self.source}'s first edge at "
+                             f"{ns(segments[0][1])} ns")
+        text, time = window["to"]
+        if time < segments[-1][0] - TOLERANCE:
+            fail(deck.bench, f"measure {measure.name} to={text} ends before {self.source}'s last edge has ended "
+                             f"at {ns(segments[-1][0])} ns")
+
 # every measure that a cell bench deck may contain, with the part of the run that its times must lie in; every
 # measure must also lie within the run
 RULES = {
@@ -221,7 +250,7 @@ RULES = {
         "b_energy": Covers(),
     },
     "read": {
-        **dict.fromkeys(("one_low_max", "zero_low_max"), Run()),
+        **dict.fromkeys(("one_low_max", "zero_low_max"), Spans("vwl")),
         **dict.fromkeys(("one_bl", "one_blb", "zero_bl", "zero_blb"), During("vwl", 1)),
         **dict.fromkeys(("one_q_end", "one_qb_end", "zero_q_end", "zero_qb_end"), Quiet()),
         **dict.fromkeys(("one_energy", "zero_energy"), Covers()),
@@ -234,7 +263,7 @@ RULES = {
     "hold": dict.fromkeys(("one_high_min", "one_high_max", "one_low_max", "zero_high_min", "zero_high_max",
                            "zero_low_max", "one_fall", "zero_fall"), Quiet()),
     "bitline_low": {
-        **dict.fromkeys(("one_high_min", "zero_high_min"), Run()),
+        **dict.fromkeys(("one_high_min", "zero_high_min"), Spans("vdrive")),
         **dict.fromkeys(("one_gap_max", "zero_gap_max", "one_back", "zero_back"), During("vpch", 2)),
     },
     "drift": dict.fromkeys(("one_qb_max", "zero_qb_min"), Run()),

@@ -176,3 +176,10 @@ def test_cim_stored_pattern_has_both_values_in_every_row_and_column():
         assert {plan["state"][(row, index)] for row in range(8)} == {0, 1}
     assert len(plan["evaluations"]) >= 8
     assert {"11111111", "00000000", "10101010", "01010101"} <= {bits for _, bits, _, _ in plan["evaluations"]}
+
+
+def test_array_measure_naming_a_time_twice_fails(decks):
+    deck = decks["array_hold"]
+    assert " min v(" in deck and " from=0 to=" in deck
+    with pytest.raises(BenchError, match=r"^array_hold: measure high_0_0 names to= twice$"):
+        benchtimes.check_run("array_hold", deck.replace(" from=0 to=", " to=0 to="), 10e-6)

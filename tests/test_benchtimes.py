@@ -67,6 +67,11 @@ def test_render_checks_the_deck(render, monkeypatch):
     # quiet end of the run
     ("read", "one_q_end", "at=9.9n", "at=7.05n", "at=7.04n"),
     ("write", "w1_end", "at=7.9n", "at=8n", "at=8.01n"),
+    # window spanning every edge of one source
+    ("read", "one_low_max", "from=1.1n", "from=1.1n", "from=1.11n"),
+    ("read", "zero_low_max", "to=9.9n", "to=6.3n", "to=6.29n"),
+    ("bitline_low", "one_high_min", "from=10n", "from=10n", "from=10.1n"),
+    ("bitline_low", "zero_high_min", "to=2.1019000000000003e-05", "to=1.01005u", "to=1.01u"),
     # energy window
     ("cim", "a_energy", "to=5.9n", "to=6n", "to=6.01n"),
     ("cim", "a_energy", "to=5.9n", "to=4.1n", "to=4.09n"),
@@ -95,6 +100,8 @@ def test_span_of_segments(decks, monkeypatch):
     ("cim", "a_energy", "to=5.9n", "to=6.5n", r"cim: measure a_energy to=6.5n lies outside the run \(0 to 6 ns\)"),
     ("read", "one_energy", "from=1.0n", "from=2n", "read: measure one_energy from=2n starts after vpch's first edge"),
     ("write", "w1_energy", "to=7.9n", "to=8.5n", "write: measure w1_energy to=8.5n lies outside the run"),
+    ("read", "zero_low_max", "from=1.1n", "from=2.2n",
+     r"read: measure zero_low_max from=2.2n starts after vwl's first edge at 1.1 ns"),
 ])
 def test_reported_mutations_fail(decks, bench, measure, old, new, message):
     with pytest.raises(BenchError, match=message):
@@ -110,9 +117,27 @@ def test_reported_mutations_fail(decks, bench, measure, old, new, message):
     ("cim", "4.05n {vdd})", "4.05n)", "cim: the pwl of vprst has 9 numbers"),
     ("drift", "meas tran one_qb_max", "meas tran {name}", "drift: cannot read the measure's name"),
     ("cim", "vin_a in_drive_a", "vin_e in_drive_a", "cim: measure out_start is timed by vin_a, which the deck does not"),
-    ("read", "vwl wl_drive 0 pwl(", "vwl wl_drive 0 1.1\n* pwl(", "read: measure one_bl is timed by vwl, which is not a pwl"),
+    ("read", "vwl wl_drive 0 pwl(", "vwl wl_drive 0 1.1\n* pwl(",
+     "read: measure one_low_max is timed by vwl, which is not a pwl"),
+    ("read", "max v(xcim4t2t_one.qb) from=1.1n to=9.9n", "max v(xcim4t2t_one.qb) to=9.9n",
+     "read: measure one_low_max needs exactly one from= and one to="),
+    ("read", "max v(xcim4t2t_one.qb) from=1.1n to=9.9n", "max v(xcim4t2t_one.qb) from=1.1n to=0 to=9.9n",
+     "read: measure one_low_max names to= twice"),
+    ("cim", "when out_checked=0.5 fall=1 td=1.5n", "when out_checked=0.5 fall=1 td=1.5n td=1.6n",
+     "cim: measure t_out names td= twice"),
+    ("read", "vwl wl_drive 0 pwl(", "vwl wl_drive 0 pwl(0 {vdd} 9n {vdd})\n* (",
+     "read: measure one_low_max is timed by vwl, which does not switch"),
 ])
 def test_broken_deck_fails(decks, bench, old, new, message):
     assert old in decks[bench]
     with pytest.raises(BenchError, match=message):
         benchtimes.check(bench, decks[bench].replace(old, new, 1))
+
+
+def test_trig_and_targ_may_each_give_a_delay():
+    deck = "\n".join(["trig targ", "vin in 0 pwl(0 0 1n 0 1.1n 1)", ".control", "tran 10p 5n",
+                      "meas tran tpd trig v(in) val=0.5 rise=1 td=0.5n targ v(out) val=0.5 fall=1 td=0.5n", ".endc"])
+    parsed = benchtimes.parse("cim", deck)
+    assert [time for _, _, time in parsed.measures[0].times] == pytest.approx([0.5e-9, 0.5e-9])
+    with pytest.raises(BenchError, match="^cim: measure tpd names td= twice$"):
+        benchtimes.parse("cim", deck.replace("td=0.5n targ", "td=0.5n td=1n targ"))
