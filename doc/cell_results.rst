@@ -199,9 +199,9 @@ ngspice ends an integral or an extremum window at the run's end without a
 word, so an energy window that ends after the run gives the same figure and
 only this check finds it. The spans rule keeps a disturb window from opening
 late. A read disturb window opened at 2.2 ns in place of 1.1 ns lowered
-read.disturb_v of the stored 0 on the schematic cell from 0.186 to 0.089 V at
-ff_1p08_85 and from 0.087 to 0.068 V at fs_1p32_85 (runs of the edited deck
-against the committed one). A measure that names one of at=, from=, to= or td=
+read.disturb_v of the stored 0 from 0.186 to 0.089 V at ff_1p08_85 and from
+0.087 to 0.068 V at fs_1p32_85, in runs of the edited and the unedited deck on
+the schematic cell with the committed sizes and loads. A measure that names one of at=, from=, to= or td=
 twice fails as well, in the cell and the array decks, because ngspice keeps
 only one of them.
 
@@ -265,9 +265,10 @@ and lets the other node float, which the storage node's leakage then settles
 near its stored level. Each cell must also have a PL net of its own with
 exactly one product line track on it. tests/faults/cells holds three one-line
 changes that break these rules, and tests/test_benchcells.py shows each refused
-at render time. On the schematic cell they moved the figures by these amounts
-(runs of the edited decks against the committed ones at fs_1p32_85, ff_1p08_85
-and sf_1p08_m40):
+at render time. The table gives what they did to the figures. Each deck was
+rendered from the committed sizes and loads on the schematic cell, edited by
+the one line, and run through ``elmsize.spice.run`` beside the unedited deck at
+the corners named.
 
 .. list-table::
    :header-rows: 1
