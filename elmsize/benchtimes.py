@@ -154,6 +154,13 @@ def parse(bench, text):
 
 # rules
 
+def _window(deck, measure):
+    """{"from": (text, time), "to": (text, time)} of a measure that must have exactly those two"""
+    if sorted(key for key, _, _ in measure.times) != ["from", "to"]:
+        fail(deck.bench, f"measure {measure.name} needs exactly one from= and one to=")
+    return {key: (text, time) for key, text, time in measure.times}
+
+
 def _inside(deck, measure, start, end, what):
     for key, text, time in measure.times:
         if time < start - TOLERANCE or time > end + TOLERANCE:
@@ -199,9 +206,7 @@ class Quiet:
 @dataclass(frozen=True)
 class Covers:
     def check(self, deck, measure):
-        if sorted(key for key, _, _ in measure.times) != ["from", "to"]:
-            fail(deck.bench, f"measure {measure.name} needs exactly one from= and one to=")
-        window = {key: (text, time) for key, text, time in measure.times}
+        window = _window(deck, measure)
         edges = deck.edges()
         if edges:
             name, start, _ = min(edges, key=lambda edge: edge[1])
@@ -216,19 +221,16 @@ class Covers:
                                  f"{ns(end)} ns")
 
 
-
 @dataclass(frozen=True)
 class Spans:
     """a window that opens by the start of the source's first edge and closes after the end of its last"""
     source: str
 
     def check(self, deck, measure):
-        if sorted(key for key, _, _ in measure.times) != ["from", "to"]:
-            fail(deck.bench, f"measure {measure.name} needs exactly one from= and one to=")
+        window = _window(deck, measure)
         segments = deck.segments(self.source, measure)
         if len(segments) < 2:
             fail(deck.bench, f"measure {measure.name} is timed by {self.source}, which does not switch")
-        window = {key: (text, time) for key, text, time in measure.times}
         text, time = window["from"]
         if time > segments[0][1] + TOLERANCE:
             fail(deck.bench, f"measure {measure.name} from={text} starts after {self.source}'s first edge at "
@@ -237,6 +239,7 @@ class Spans:
         if time < segments[-1][0] - TOLERANCE:
             fail(deck.bench, f"measure {measure.name} to={text} ends before {self.source}'s last edge has ended "
                              f"at {ns(segments[-1][0])} ns")
+
 
 # every measure that a cell bench deck may contain, with the part of the run that its times must lie in; every
 # measure must also lie within the run
