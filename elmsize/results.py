@@ -250,10 +250,6 @@ def _escape(text):
     return re.sub(r"_(?=\W|$)", r"\\_", text)
 
 
-def write(out, table_text, label):
-    Path(out).write_text(document(table_text, label))
-
-
 def emit(text, out=None):
     """write text to out, or to standard output without one"""
     if out:
