@@ -103,18 +103,25 @@ which equal values of one corner appear once.
 Rows that are met
 -----------------
 
-Every row of the lone cell but area is met with the sizes of the sizing
-study (doc/sizing_study.rst), at all 45 corners and in the Monte Carlo. Hold
-has its least margin at fs_1p32_85 (17.2 mV), and hold_mc_hot, 40 samples
-there, moves at most 67.8 mV (sample 21), where the first sizing lost its
-high node (762.4 mV). bitline_low is 115.3 mV at ff_1p32_85. The read is
+Every row of the lone cell but area is met with the sizes of the sizing study
+(doc/sizing_study.rst), at all 45 corners and in the Monte Carlo. Hold has its
+least margin at fs_1p32_85 (17.2 mV), and hold_mc_hot, 40 samples there, moves
+at most 67.8 mV (sample 21) on its 40 seeds, where the first sizing lost its
+high node (762.4 mV). On other seeds about 1.6 % of cells move more than
+120 mV there (the architecture's probe of this sizing, 16 of 1000 new seeds),
+so this sizing misses the study's acceptance, which allows none of 4000
+(elmsize:hold_acceptance). bitline_low is 115.3 mV at ff_1p32_85. The read is
 bounded on both sides by the read offset of 0.57 V: the split is 88.0 mV at
-ss_1p08_m40 and the disturb 0.218 V at sf_1p08_85. Writes take at most
-89 ps. The CIM delay is 224.5 ps at ss_1p08_27 with MPM of 1.9/0.15 um, and
-the victim case gives no level error at any corner, because the restorer's
-keeper (0.15/2.15 um) holds a low product line against its neighbours (the
-victim rises to 0.616 V at ss_1p32_27). QB moves at most 65.7 mV in the drift
-bench, at ff_1p32_85, because the wide MPM couples IN into QB.
+ss_1p08_m40 and the disturb 0.218 V at sf_1p08_85. The split is that of a cell
+read with its high node at VDD, as the bench starts it; a cell whose high node
+has settled below VDD in a long hold at -40 C gives less than 50 mV at the ss
+corners and at fs at 1.20 and 1.32 V, with the right sign (Operating
+conditions of cim4t2t, Conditions). Writes take at most 89 ps. The CIM delay
+is 224.5 ps at ss_1p08_27 with MPM of 1.9/0.15 um, and the victim case gives
+no level error at any corner, because the restorer's keeper (0.15/2.15 um)
+holds a low product line against its neighbours (the victim rises to 0.616 V
+at ss_1p32_27). QB moves at most 65.7 mV in the drift bench, at ff_1p32_85,
+because the wide MPM couples IN into QB.
 
 With the estimate of the lone cell (the CI run of commit b4ed0a9) the CIM
 delay was 206.3 ps, the split 87.1 mV and the disturb 0.211 V. The array's
