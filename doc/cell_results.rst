@@ -114,13 +114,13 @@ so this sizing misses the study's acceptance, which allows none of 4000
 bounded on both sides by the read offset of 0.57 V: the split is 88.0 mV at
 ss_1p08_m40 and the disturb 0.218 V at sf_1p08_85. The split is that of a cell
 read with its high node at VDD, as the bench starts it; a cell whose high node
-has settled below VDD in a long hold at -40 C gives less than 50 mV at the ss
-corners and at fs at 1.20 and 1.32 V, with the right sign (Operating
-conditions of cim4t2t, Conditions). Writes take at most 89 ps. The CIM delay
-is 224.5 ps at ss_1p08_27 with MPM of 1.9/0.15 um, and the victim case gives
-no level error at any corner, because the restorer's keeper (0.15/2.15 um)
-holds a low product line against its neighbours (the victim rises to 0.616 V
-at ss_1p32_27). QB moves at most 65.7 mV in the drift bench, at ff_1p32_85,
+has settled below VDD in a long hold at -40 C gives less than 50 mV at some
+corners, with the right sign (Operating conditions of cim4t2t, Conditions,
+names them and the probe). Writes take at most 89 ps. The CIM delay is 224.5
+ps at ss_1p08_27 with MPM of 1.9/0.15 um, and the victim case gives no level
+error at any corner, because the restorer's keeper (0.15/2.15 um) holds a low
+product line against its neighbours (the victim rises to 0.616 V at
+ss_1p32_27). QB moves at most 65.7 mV in the drift bench, at ff_1p32_85,
 because the wide MPM couples IN into QB.
 
 With the estimate of the lone cell (the CI run of commit b4ed0a9) the CIM
